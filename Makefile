@@ -1,0 +1,47 @@
+# Self-calibrating 6-bit SAR converter
+
+SHELL  := /bin/bash
+CONFIG := signoff/sar.toml
+PYTHON ?= python3
+
+COSIM_LIB := build/cosim/sar_logic_cosim.so
+RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+
+.PHONY: all cosim typical test unit signoff clean
+
+all: cosim
+
+# LOGIC CO-SIMULATION LIBRARY
+# vlnggen names its library after a .v source, so the .sv build comes out as .so and is renamed.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# WHOLE CONVERTER AT TYPICAL
+typical: cosim
+	signoff sim $(CONFIG) adc_step --corner tt
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ is run whole, then the pending list is printed.
+signoff: cosim
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case "$$config" in *.limits.toml) continue ;; esac; \
+	    echo "=== signoff run $$config"; \
+	    signoff run "$$config" || status=1; \
+	done; \
+	echo "=== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

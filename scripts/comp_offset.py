@@ -1,0 +1,136 @@
+"""Calibration and offset figures of the comp_offset bench, read from the waveforms that its deck writes."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from adc_step import CYCLE, calibration_time, capture_edges, decision_at, word_at
+from waveform import WaveformError, column, crossings, first_after, read_wrdata, value_at, window
+
+# decisions at the end of each servo search that bracket the flip point
+SETTLED_DECISIONS = 8
+
+# widest spread of the settled inputs that still counts as one flip point
+FLIP_RESOLUTION = 1e-3
+
+TRIM_END = 31
+
+
+def evaluations(waveforms, start, vdd):
+    """(instant, differential top-plate voltage, decision) of every comparator evaluation after start.
+
+    The differential is taken as the comparator clock rises; the decision is the one captured at
+    the next capture edge, None where cmp_p sat between logic levels there.
+    """
+    time = column(waveforms, "time")
+    comp_clock = column(waveforms, "v(xadc.clkc)")
+    top_positive = column(waveforms, "v(xadc.topp)")
+    top_negative = column(waveforms, "v(xadc.topn)")
+    decisions = column(waveforms, "v(xadc.cmpp_in)")
+
+    edges = capture_edges(time, column(waveforms, "v(xadc.clk_in)"), comp_clock, vdd, start)
+    found = []
+    for instant in crossings(time, comp_clock, vdd / 2, "rise"):
+        if instant < start:
+            continue
+        edge = first_after(edges, instant)
+        if edge is None or edge - instant > CYCLE:
+            continue
+        differential = value_at(time, top_positive, instant) - value_at(time, top_negative, instant)
+        found.append((instant, differential, decision_at(time, decisions, edge, vdd)))
+    return found
+
+
+def flip_point(decided):
+    """Input where the decision flips, from the settled end of a servo search.
+
+    decided holds (differential, decision) pairs; a decision of 1 means the input was above the
+    flip point. The servo dithers about the flip point, so the estimate is the middle between the
+    mean input of each kind of decision, which also stays central when the comparator remembers
+    its previous decision.
+    """
+    settled = decided[-SETTLED_DECISIONS:]
+    if len(settled) < SETTLED_DECISIONS:
+        raise WaveformError(f"only {len(settled)} decisions in a search")
+    below = [differential for differential, decision in settled if decision == 0]
+    above = [differential for differential, decision in settled if decision == 1]
+    if not below or not above:
+        raise WaveformError("the search ended with every decision on one side")
+
+    spread = max(below + above) - min(below + above)
+    if spread > FLIP_RESOLUTION:
+        raise WaveformError(f"the search has not settled: its last inputs spread over {spread * 1e3:.3f} mV")
+    mean_below, mean_above = sum(below) / len(below), sum(above) / len(above)
+    if mean_above <= mean_below:
+        raise WaveformError("the decisions fall as the input rises")
+    return (mean_below + mean_above) / 2
+
+
+def vcm_sag(waveforms, instants):
+    """Largest drop of VCM from its value at a comparator clock edge over the following half cycle."""
+    time = column(waveforms, "time")
+    common_mode = column(waveforms, "v(xadc.vcm)")
+    worst = 0.0
+    for instant in instants:
+        start = value_at(time, common_mode, instant)
+        during = window(time, common_mode, instant, instant + CYCLE / 2)
+        worst = max(worst, start - min(during + [start]))
+    return worst
+
+
+def measure(waveforms):
+    """Figures of one run, as (name, value) pairs in print order, and the reason for any withheld."""
+    time = column(waveforms, "time")
+    vdd = column(waveforms, "v(VDDA)")[-1]
+
+    release, done, cal_time = calibration_time(
+        time, column(waveforms, "v(RST_SRC)"), column(waveforms, "v(CAL_DONE_LEVEL)"), vdd)
+    trim = word_at(time, column(waveforms, "v(TRIM_VALUE)"), done + CYCLE / 2)
+    magnitude = trim % 32
+
+    load = column(waveforms, "v(LOAD_SRC)")
+    load_start = first_after(crossings(time, load, vdd / 2, "rise"), done)
+    load_end = first_after(crossings(time, load, vdd / 2, "fall"), done)
+    if load_start is None or load_end is None:
+        raise WaveformError("zero trim is never loaded")
+
+    found = evaluations(waveforms, release, vdd)
+    invalid = sum(1 for _, _, decision in found if decision is None)
+    calibrating = [instant for instant, _, _ in found if instant < done]
+    if len(calibrating) != 6:
+        raise WaveformError(f"{len(calibrating)} comparator clocks during calibration, 6 expected")
+    calibrated = [(differential, decision) for instant, differential, decision in found
+                  if done < instant < load_start]
+    untrimmed = [(differential, decision) for instant, differential, decision in found
+                 if instant > load_end + CYCLE]
+
+    figures = [("evaluations", len(found)), ("invalid_captures", invalid),
+               ("cal_time_us", cal_time * 1e6), ("vcm_sag_mv", vcm_sag(waveforms, calibrating) * 1e3)]
+    if invalid:
+        return figures, f"{invalid} captures of cmp_p between logic levels"
+
+    figures += [("trim_word", trim), ("trim_magnitude", magnitude),
+                ("trim_margin", TRIM_END - magnitude),
+                ("offset_cal_mv", flip_point(calibrated) * 1e3),
+                ("offset_raw_mv", flip_point(untrimmed) * 1e3)]
+    return figures, None
+
+
+def main(arguments):
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures, withheld = measure(read_wrdata(os.path.join(folder, "comp_offset.dat")))
+    except WaveformError as error:
+        print(f"comp_offset measurement failed: {error}")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if withheld:
+        print(f"trim and offset figures withheld: {withheld}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
