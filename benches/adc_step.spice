@@ -50,14 +50,19 @@ BPOWER POWER 0 V = v(VDDA)*(-i(VVDDA)) + v(VREF)*(-i(VVREF))
 
 .control
 set num_threads=1
+
+* Decisions near the flip point need the tighter tolerances to stay monotonic in the input.
+option trtol=1 reltol=1e-4
+
 save v(RST_SRC) v(INP_SRC) v(INN_SRC) v(VREF_SRC) v(VDDA) v(POWER)
 + v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc) v(xadc.sample)
 + v(CODE_VALUE) v(VALID_LEVEL) v(CAL_DONE_LEVEL) v(TRIM_VALUE)
 tran 0.25n 8u 0 2n
 
-* power over six whole frames from the first sampling edge
+* power over six whole frames from the first sampling edge after calibration
 let vhalf = v(VDDA)[length(v(VDDA)) - 1] / 2
-meas tran t_first_sample when v(xadc.sample)=$&vhalf fall=1
+meas tran t_cal_done when v(CAL_DONE_LEVEL)=0.5 rise=1
+meas tran t_first_sample when v(xadc.sample)=$&vhalf fall=1 td=$&t_cal_done
 let t_power_end = t_first_sample + 6u
 meas tran power_avg avg v(POWER) from=$&t_first_sample to=$&t_power_end
 let power_analog_uw = power_avg * 1e6

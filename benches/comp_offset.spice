@@ -54,6 +54,10 @@ BTRIM TRIM_VALUE 0 V = 32*v(PTRIM5) + 16*v(PTRIM4) + 8*v(PTRIM3) + 4*v(PTRIM2) +
 
 .control
 set num_threads=1
+
+* Decisions near the flip point need the tighter tolerances to stay monotonic in the input.
+option trtol=1 reltol=1e-4
+
 save v(RST_SRC) v(LOAD_SRC) v(VDDA) v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc)
 + v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(CAL_DONE_LEVEL) v(TRIM_VALUE)
 tran 0.25n 5.3u 0 2n
