@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM_LIB := build/cosim/sar_logic_cosim.so
 RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim typical test unit signoff clean
+.PHONY: all cosim typical blocks test unit signoff clean
 
 all: cosim
 
@@ -25,6 +25,12 @@ $(COSIM_LIB): $(RTL)
 # WHOLE CONVERTER AT TYPICAL
 typical: cosim
 	signoff sim $(CONFIG) adc_step --corner tt
+
+# BLOCK BENCHES AT THE THREE CORNERS
+BLOCK_BENCHES := sampler_tau sampler_hold cdac_settle comp_trim comp_decide vcm_check
+
+blocks:
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # TESTS
 unit:

@@ -35,7 +35,29 @@ TEST, TRIM_LOAD |                                       |    CAL_DONE, TRIM_WORD
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from one whole
+`signoff run signoff/sar.toml` of this tree at the corners tt (1.2 V, 27 C), ss_cold
+(1.1 V, 0 C, slow process, high R and C) and ff_hot (1.3 V, 70 C, fast process, low R
+and C). Mismatch samples use the sign-off command's fixed seeds.
+
+| Row | Limit | Result | Bench and runs |
+|---|---|---|---|
+| convert_typical | 1 LSB | 1 LSB | adc_step, tt, no mismatch |
+| convert | 1 LSB | 1 LSB in every sample | adc_step, 3 samples at each corner |
+| offset_calibrated | within 6 mV | -2.10 to +1.98 mV | comp_offset, 20 samples at each corner |
+| offset_calibrated_stretch | within 3 mV | met (same runs) | comp_offset |
+| offset_raw (reported) | | sigma 2.31 to 2.35 mV a corner, -4.78 to +6.37 mV | comp_offset, zero trim |
+| cal_time | 1 us | 0.724 us at most | comp_offset |
+| trim_margin | 1 code | 28 codes at least | comp_offset |
+| droop | 0.25 LSB | 0.038 LSB | droop, ff_hot |
+| power (analog and reference) | 25 uW | 6.58 uW | adc_step, tt |
+| sampler_tau (own row) | 20 ns | 18.96 ns | sampler_tau, ss_cold |
+| sndr, model_agreement | 33 dB, 1 LSB | not built yet | |
+| logic rows, logic_power | | not built yet | |
+
+The rows that are not built yet, and the plan budgets that are missed, are listed with
+their reasons in `signoff/pending`. The failures met on the way are in
+`doc/design_notes.rst`, and the design review's findings in `doc/design_review.rst`.
 
 ## Running it
 
