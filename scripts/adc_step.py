@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from waveform import (WaveformError, column, crossings, first_after, read_wrdata,
+from waveform import (WaveformError, column, crossings, first_after, report,
                       value_at, window)
 
 CYCLE = 62.5e-9
@@ -134,18 +134,7 @@ def measure(waveforms):
 
 
 def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, withheld = measure(read_wrdata(os.path.join(folder, "adc_step.dat")))
-    except WaveformError as error:
-        print(f"adc_step measurement failed: {error}")
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    if withheld:
-        print(f"code_error_lsb withheld: {withheld}")
-    return 0
+    return report("adc_step", measure, "code_error_lsb", arguments)
 
 
 if __name__ == "__main__":

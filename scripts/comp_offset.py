@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from adc_step import CYCLE, calibration_time, capture_edges, decision_at, word_at
-from waveform import WaveformError, column, crossings, first_after, read_wrdata, value_at, window
+from waveform import WaveformError, column, crossings, first_after, report, value_at, window
 
 # decisions at the end of each servo search that bracket the flip point
 SETTLED_DECISIONS = 8
@@ -118,18 +118,7 @@ def measure(waveforms):
 
 
 def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, withheld = measure(read_wrdata(os.path.join(folder, "comp_offset.dat")))
-    except WaveformError as error:
-        print(f"comp_offset measurement failed: {error}")
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    if withheld:
-        print(f"trim and offset figures withheld: {withheld}")
-    return 0
+    return report("comp_offset", measure, "trim and offset figures", arguments)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import bisect
 import math
+import os
 
 
 class WaveformError(Exception):
@@ -93,3 +94,23 @@ def first_after(instants, start):
         if instant >= start:
             return instant
     return None
+
+
+def report(bench, measure, withheld_figures, arguments):
+    """Run measure on the bench's waveform file and print its figures as name = value lines.
+
+    The file is read from the folder given as the first argument, else from SIGNOFF_DIR.
+    Returns the exit status: 1 when the waveform cannot be measured.
+    """
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures, withheld = measure(read_wrdata(os.path.join(folder, f"{bench}.dat")))
+    except WaveformError as error:
+        print(f"{bench} measurement failed: {error}")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if withheld:
+        print(f"{withheld_figures} withheld: {withheld}")
+    return 0
