@@ -65,7 +65,8 @@ Top-plate stray exceeds one Cu
    82.8 fF. No dummy can make this up, because the stray sits in the divider of every
    DAC step. The dummy was dropped and the DAC runs about 2.5 % short at tt and more
    at ff_hot, where the MIM capacitance is low. At +29.5 LSB this gives code 62 for
-   an ideal 61 at tt and 63 at ff_hot (adc_step, nominal). Growing the unit does not
+   an ideal 61 at every corner and sample of the sign-off run (adc_step). An earlier
+   ff_hot run with ngspice's default tolerances gave 63. Growing the unit does not
    converge while the sampler must scale with it. Doubling the unit to about 80 fF
    halves the error and is the fix planned with the corners.
 
