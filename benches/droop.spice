@@ -14,6 +14,8 @@ RVREF VREF_SRC VREF 50
 * HOLD SEQUENCE
 * Hold A samples +30.7 LSB at 1.0 us and swings the input to -32 LSB at 1.02 us.
 * Hold B samples -30.7 LSB at 3.1 us and swings the input to +32 LSB at 3.12 us.
+* The held value is read 19 ns after the sampling edge, once the sampler's staged turn-off
+* has finished at every corner (12.6 ns at ss_cold), and again 1 us later.
 .param near=0.48 far=0.5
 VSAMPLE SAMPLE_SRC 0 PWL(0 0 {ramp} {vdd} 1u {vdd} 1.001u 0 2.1u 0 2.101u {vdd} 3.1u {vdd} 3.101u 0)
 VINP INP_SRC 0 PWL(0 {0.5+near} 1.02u {0.5+near} 1.025u {0.5-far} 2.05u {0.5-far} 2.055u {0.5-near}
@@ -51,13 +53,13 @@ let input_diff = v(INP_SRC) - v(INN_SRC)
 
 * hold A
 meas tran track_a find input_diff at=0.99u
-meas tran held_a find top_diff at=1.01u
-meas tran end_a find top_diff at=2.01u
+meas tran held_a find top_diff at=1.019u
+meas tran end_a find top_diff at=2.019u
 
 * hold B
 meas tran track_b find input_diff at=3.09u
-meas tran held_b find top_diff at=3.11u
-meas tran end_b find top_diff at=4.11u
+meas tran held_b find top_diff at=3.119u
+meas tran end_b find top_diff at=4.119u
 
 let droop_a_lsb = abs(end_a - held_a) / lsb
 let droop_b_lsb = abs(end_b - held_b) / lsb

@@ -40,7 +40,8 @@ XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* Flop clock-to-output of the kit's cells at 1.2 V, lumped on every output.
+* An assumed flop clock-to-output of 400 ps, lumped on every output. The gate-level run of the
+* synthesised logic is still to give the real figure.
 .model logic_core d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=400p
 
 ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN

@@ -49,7 +49,7 @@ and C). Mismatch samples use the sign-off command's fixed seeds.
 | offset_raw (reported) | | sigma 2.31 to 2.35 mV a corner, -4.78 to +6.37 mV | comp_offset, zero trim |
 | cal_time | 1 us | 0.724 us at most | comp_offset |
 | trim_margin | 1 code | 28 codes at least | comp_offset |
-| droop | 0.25 LSB | 0.038 LSB | droop, ff_hot |
+| droop | 0.25 LSB | 0.040 LSB | droop, ff_hot |
 | power (analog and reference) | 25 uW | 6.58 uW | adc_step, tt |
 | sampler_tau (own row) | 20 ns | 18.96 ns | sampler_tau, ss_cold |
 | sndr, model_agreement | 33 dB, 1 LSB | not built yet | |
