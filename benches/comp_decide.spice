@@ -1,4 +1,4 @@
-* sar_comp decision time at 1 mV beyond the flip point, VCM sag and kickback
+* sar_comp decision time at 1 mV beyond the flip point, VCM sag, its flip-point shift and kickback
 
 * SUPPLIES
 * The comparator has its own supply source, so its current can be integrated.
@@ -8,9 +8,7 @@ vrefsrc vref_src 0 pwl(0 0 10n {vref})
 rref vref_src vref 50
 
 * COMMON MODE DIVIDER
-xrtop vref vcm 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xrbot vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xvcm vref 0 vcm sar_vcm
 
 * INPUTS
 * vprep and vpren step the input by 5 mV until 170 ns, so the two earlier decisions are decisive.
@@ -293,9 +291,12 @@ if max_vcm_heavy - ref_vcm_heavy > ref_vcm_heavy - min_vcm_heavy
 end
 set t_cal_heavy = "$&t_cal_heavy"
 let dsag_heavy = 1000*(ref_vcm_heavy - min_vcm_dec_heavy)
+let dshift_heavy = -dsag_heavy
 if max_vcm_dec_heavy - ref_vcm_heavy > ref_vcm_heavy - min_vcm_dec_heavy
   let dsag_heavy = 1000*(max_vcm_dec_heavy - ref_vcm_heavy)
+  let dshift_heavy = dsag_heavy
 end
+set dshift_heavy = "$&dshift_heavy"
 set sag_heavy = "$&sag_heavy"
 set dsag_heavy = "$&dsag_heavy"
 destroy all
@@ -326,12 +327,88 @@ if max_vcm_light - ref_vcm_light > ref_vcm_light - min_vcm_light
 end
 set t_cal_light = "$&t_cal_light"
 let dsag_light = 1000*(ref_vcm_light - min_vcm_dec_light)
+let dshift_light = -dsag_light
 if max_vcm_dec_light - ref_vcm_light > ref_vcm_light - min_vcm_dec_light
   let dsag_light = 1000*(max_vcm_dec_light - ref_vcm_light)
+  let dshift_light = dsag_light
 end
+set dshift_light = "$&dshift_light"
 set sag_light = "$&sag_light"
 set dsag_light = "$&dsag_light"
 destroy all
+
+* FLIP POINT AT THE SAGGED COMMON MODE
+* Calibration finds the trim with VCM sagged, and conversion uses it at 0.5 V. The flip point with
+* TRIMP at 30 is searched again finely in convert mode, with the input common mode at 0.5 V and
+* then moved by the larger of the two sags above.
+setplot const
+let shift = $dshift_heavy
+if abs($dshift_light) > abs(shift)
+  let shift = $dshift_light
+end
+alter @vcal[pwl] = [ 0 0 1u 0 ]
+alter @vclk[pwl] = [ 0 0 12.5n 0 13n $&vhigh 43.75n $&vhigh 44.25n 0 137.5n 0 138n $&vhigh 168.75n $&vhigh 169.25n 0 300n 0 300.5n $&vhigh ]
+alter @vprep[pulse] = [ 0.0025 0 170n 0.5n 0.5n 1u 2u ]
+alter @vpren[pulse] = [ -0.0025 0 170n 0.5n 0.5n 1u 2u ]
+alter @m.xdut.xinp1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift1
+alter @m.xdut.xinp2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift2
+alter @m.xdut.xinp3.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift3
+alter @m.xdut.xinp4.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift4
+foreach pass 0 1
+  setplot const
+  let cm = 0.5
+  if $pass = 1
+    let cm = 0.5 + shift/1000
+  end
+  alter @vcmin[pwl] = [ 0 0 10n $&cm ]
+  let lo = flip30 - 0.004
+  let hi = flip30 + 0.004
+  let count = 0
+  while count < 9
+    setplot const
+    let mid = (lo + hi)/2
+    let half = mid/2
+    let nhalf = -mid/2
+    alter vdiffp dc = $&half
+    alter vdiffn dc = $&nhalf
+    tran 1n 390n
+    let last = length(time) - 1
+    let outp = v(cmpp_out)[last]
+    let outn = v(cmpn_out)[last]
+    set outp = "$&outp"
+    set outn = "$&outn"
+    setplot const
+    let up = 0
+    let valid = 0
+    if $outp > 0.8*vhigh
+      if $outn < 0.2*vhigh
+        let up = 1
+        let valid = 1
+      end
+    end
+    if $outp < 0.2*vhigh
+      if $outn > 0.8*vhigh
+        let valid = 1
+      end
+    end
+    if valid = 0
+      let invalid = invalid + 1
+    end
+    if up = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let count = count + 1
+  end
+  setplot const
+  if $pass = 0
+    let flipmid = (lo + hi)/2
+  else
+    let flipsag = (lo + hi)/2
+  end
+end
 
 * FIGURES
 * vcm_sag_mv covers the evaluation up to the decision, vcm_sag_phase_mv the whole evaluation half.
@@ -363,6 +440,9 @@ end
 let flip30mv = 1000*flip30
 let cm_mv = 1000*$cm_heavy
 let flipcalmv = 1000*flipcal
+let flipmidmv = 1000*flipmid
+let flipsagmv = 1000*flipsag
+let flipshift = abs(flipsagmv - flipmidmv)
 echo "flip_p30_mv = $&flip30mv"
 echo "cal_flip_vth_mv = $&flipcalmv"
 echo "plate_step_mv = $step"
@@ -375,6 +455,10 @@ echo "t_decide_cal_ns = $&t_cal"
 echo "t_decide_conv_ns = $&t_conv"
 echo "t_decide_ns = $&t_worst"
 echo "vcm_sag_mv = $&dsag"
+echo "vcm_shift_used_mv = $&shift"
+echo "flip_p30_fine_mv = $&flipmidmv"
+echo "flip_p30_sagged_mv = $&flipsagmv"
+echo "flip_sag_shift_mv = $&flipshift"
 echo "vcm_sag_phase_mv = $&sag"
 echo "kickback_mv = $&kick"
 echo "power_uw = $power"
