@@ -1,20 +1,7 @@
 Whole converter: calibration and six conversions of a stepped input through 1 kOhm
 
 .include circuits/sar_adc.spice
-
-* SUPPLIES AND REFERENCE
-.param ramp=100n
-VVDDA VDDA 0 PWL(0 0 {ramp} {vdd})
-VVDDD VDDD 0 PWL(0 0 {ramp} {vdd})
-VVREF VREF_SRC 0 PWL(0 0 {ramp} {vref})
-RVREF VREF_SRC VREF 50
-
-* CLOCK AND RESET
-* Reset is released 500 ns after the supplies settle, between clock edges.
-VCLK CLK_SRC 0 PULSE(0 {vdd} 30n 1n 1n 30.25n 62.5n)
-RCLK CLK_SRC CLK 50
-VRST RST_SRC 0 PWL(0 0 620n 0 621n {vdd})
-RRST RST_SRC RST_N 50
+.include benches/stimulus.spice
 
 * STEPPED INPUT
 * Code centres (code - 31.5 LSB) on both signs, changed 200 ns after each sampling edge.
@@ -51,13 +38,13 @@ BPOWER POWER 0 V = v(VDDA)*(-i(VVDDA)) + v(VREF)*(-i(VVREF))
 .control
 set num_threads=1
 
-* Decisions near the flip point need the tighter tolerances to stay monotonic in the input.
-option trtol=1 reltol=1e-4
+* Decisions near the flip point need the tighter relative tolerance to stay monotonic in the input.
+option reltol=1e-4
 
 save v(RST_SRC) v(INP_SRC) v(INN_SRC) v(VREF_SRC) v(VDDA) v(POWER)
 + v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc) v(xadc.sample)
 + v(CODE_VALUE) v(VALID_LEVEL) v(CAL_DONE_LEVEL) v(TRIM_VALUE)
-tran 0.25n 8u 0 2n
+tran 0.25n 8u 0 10n
 
 * power over six whole frames from the first sampling edge after calibration
 let vhalf = v(VDDA)[length(v(VDDA)) - 1] / 2

@@ -8,11 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from adc_step import CYCLE, calibration_time, capture_edges, decision_at, word_at
 from waveform import WaveformError, column, crossings, first_after, report, value_at, window
 
-# decisions at the end of each servo search that bracket the flip point
-SETTLED_DECISIONS = 8
-
-# widest spread of the settled inputs that still counts as one flip point
-FLIP_RESOLUTION = 1e-3
+# widest bracket of decided inputs that still counts as one flip point
+FLIP_RESOLUTION = 0.05e-3
 
 TRIM_END = 31
 
@@ -43,28 +40,24 @@ def evaluations(waveforms, start, vdd):
 
 
 def flip_point(decided):
-    """Input where the decision flips, from the settled end of a servo search.
+    """Input where the decision flips, from the decisions of one bisection search.
 
     decided holds (differential, decision) pairs; a decision of 1 means the input was above the
-    flip point. The servo dithers about the flip point, so the estimate is the middle between the
-    mean input of each kind of decision, which also stays central when the comparator remembers
-    its previous decision.
+    flip point. The flip point is the middle of the bracket between the highest input decided
+    below and the lowest decided above. A comparator that remembers its previous decision can
+    make the two overlap slightly, which is accepted up to the resolution.
     """
-    settled = decided[-SETTLED_DECISIONS:]
-    if len(settled) < SETTLED_DECISIONS:
-        raise WaveformError(f"only {len(settled)} decisions in a search")
-    below = [differential for differential, decision in settled if decision == 0]
-    above = [differential for differential, decision in settled if decision == 1]
+    below = [differential for differential, decision in decided if decision == 0]
+    above = [differential for differential, decision in decided if decision == 1]
     if not below or not above:
         raise WaveformError("the search ended with every decision on one side")
 
-    spread = max(below + above) - min(below + above)
-    if spread > FLIP_RESOLUTION:
-        raise WaveformError(f"the search has not settled: its last inputs spread over {spread * 1e3:.3f} mV")
-    mean_below, mean_above = sum(below) / len(below), sum(above) / len(above)
-    if mean_above <= mean_below:
+    low, high = max(below), min(above)
+    if low - high > FLIP_RESOLUTION:
         raise WaveformError("the decisions fall as the input rises")
-    return (mean_below + mean_above) / 2
+    if high - low > FLIP_RESOLUTION:
+        raise WaveformError(f"the search has not settled: its bracket spans {(high - low) * 1e3:.3f} mV")
+    return (low + high) / 2
 
 
 def vcm_sag(waveforms, instants):
@@ -103,7 +96,9 @@ def measure(waveforms):
     calibrated = [(differential, decision) for instant, differential, decision in found
                   if done < instant < load_start]
     untrimmed = [(differential, decision) for instant, differential, decision in found
-                 if instant > load_end + CYCLE]
+                 if instant > load_end]
+    if word_at(time, column(waveforms, "v(TRIM_VALUE)"), load_end) != 0:
+        raise WaveformError("the trim word is not zero after the trim load")
 
     figures = [("evaluations", len(found)), ("invalid_captures", invalid),
                ("cal_time_us", cal_time * 1e6), ("vcm_sag_mv", vcm_sag(waveforms, calibrating) * 1e3)]

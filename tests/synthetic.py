@@ -123,29 +123,28 @@ def conversion_run(frames, trim_word=35, invalid_at=None, input_changes_in_track
     return waveforms
 
 
-def offset_run(calibrated_flip, raw_flip, trim_word=35, cal_signs=None, sag=0.0, invert=False):
-    """comp_offset waveforms: test-mode decisions of an ideal comparator with the given flip points.
+def offset_run(calibrated_flip, raw_flip, trim_word=35, cal_signs=None, sag=0.0, invert=False,
+               ratio=0.5, decisions=12):
+    """comp_offset waveforms: two bisection searches of an ideal comparator with the given flip points.
 
-    The differential input alternates around each flip point with a shrinking step, as the servo does.
+    Each search starts from zero and moves the input by 24 mV against the first decision, then by
+    ratio times the previous step; with invert the comparator decides the wrong way round.
     """
-    run = Run(5.3e-6)
+    run = Run(2.91e-6)
     run.calibrate(cal_signs or [VDD, VDD, 0.0, VDD, 0.0, VDD])
 
-    load_rise, load_fall = 3.30e-6, 3.42e-6
+    load_rise, load_fall = 2.130e-6, 2.170e-6
     differential = []
-    first = run.first_frame_edge
-    second = first_edge_after(load_fall)
-    last = int(5.25e-6 / CYCLE)
-    for index in range(first, last):
-        flip = calibrated_flip if edge(index) < load_rise else raw_flip
-        step = 2e-3 * 0.8 ** (index - (first if index < second else second))
-        if invert:
-            step = max(step, 0.3e-3)
-        input_level = flip + (step if index % 2 else -step)
-        run.clocked_cycles.append(index)
-        above = input_level > flip
-        run.decisions[index + 1] = VDD * (above != invert)
-        differential.append((edge(index), input_level))
+    for first, flip in ((run.first_frame_edge, calibrated_flip),
+                        (run.first_frame_edge + 12, raw_flip)):
+        level, step = 0.0, 24e-3
+        for index in range(first, first + decisions):
+            above = (level > flip) != invert
+            run.clocked_cycles.append(index)
+            run.decisions[index + 1] = VDD * above
+            differential.append((edge(index), level))
+            level += -step if above else step
+            step *= ratio
 
     vcm = [0.5] * len(run.time)
     for index in run.clocked_cycles[:6]:
@@ -155,6 +154,9 @@ def offset_run(calibrated_flip, raw_flip, trim_word=35, cal_signs=None, sag=0.0,
                 vcm[position] = 0.5 - sag
 
     waveforms = run.common(trim_word)
+    load_edge = edge(first_edge_after(load_rise)) + 0.5e-9
+    waveforms["v(TRIM_VALUE)"] = levels(run.time, [(edge(run.cal_done_edge) + 0.5e-9, float(trim_word)),
+                                                   (load_edge, 0.0)], 0.0)
     top = levels(run.time, differential, 0.0)
     waveforms.update({
         "v(LOAD_SRC)": levels(run.time, [(load_rise, VDD), (load_fall, 0.0)], 0.0),
