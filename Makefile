@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM_LIB := build/cosim/sar_logic_cosim.so
 RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim typical blocks test unit signoff clean
+.PHONY: all cosim typical blocks crossings yield test unit signoff clean
 
 all: cosim
 
@@ -27,10 +27,25 @@ typical: cosim
 	signoff sim $(CONFIG) adc_step --corner tt
 
 # BLOCK BENCHES AT THE THREE CORNERS
-BLOCK_BENCHES := sampler_tau sampler_hold cdac_settle comp_trim comp_decide vcm_check
+BLOCK_BENCHES := sampler_tau sampler_hold cdac_settle comp_trim comp_decide comp_noise vcm_check
 
 blocks:
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
+
+# RECORDS OUTSIDE CI
+# Both write a committed record in doc/, failures too.
+CROSSINGS := benches/crossings.toml
+YIELD_SAMPLES := 200
+
+crossings: cosim
+	-signoff run -j 2 $(CROSSINGS)
+	$(PYTHON) scripts/records.py crossings build/signoff/crossings/spec/values.csv \
+	    "signoff run $(CROSSINGS)" > doc/crossings.rst
+
+yield: cosim
+	-signoff sim -j 2 $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES) --out build/signoff/yield
+	$(PYTHON) scripts/records.py yield build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
+	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" > doc/yield.rst
 
 # TESTS
 unit:

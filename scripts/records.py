@@ -1,0 +1,141 @@
+"""Recorded runs outside CI: the crossings table and the calibration yield, from the sign-off command's values.csv."""
+
+import csv
+import math
+import re
+import sys
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+OFFSET_LIMIT = 6.0
+OFFSET_STRETCH = 3.0
+
+
+class RecordError(Exception):
+    """A values file that cannot be read as a record."""
+
+
+def read_values(path):
+    """Rows of a values.csv as dicts, with value a float or None where nothing was measured."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != COLUMNS:
+                raise RecordError(f"{path} has columns {reader.fieldnames}, not {COLUMNS}")
+            rows = list(reader)
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from error
+
+    if not rows:
+        raise RecordError(f"{path} holds no row")
+    for number, row in enumerate(rows, start=2):
+        if None in row.values() or not row["row"] or not row["where"]:
+            raise RecordError(f"{path} line {number} is incomplete")
+        text = row["value"].strip()
+        if text == "":
+            row["value"] = None
+            continue
+        try:
+            row["value"] = float(text)
+        except ValueError:
+            raise RecordError(f"{path} line {number} has a value that is not a number") from None
+        if not math.isfinite(row["value"]):
+            raise RecordError(f"{path} line {number} has a value that is not finite")
+    return rows
+
+
+def table(header, lines):
+    """An rst simple table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        out.append("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
+    out.append(rule)
+    return out
+
+
+def number(value):
+    return "not measured" if value is None else f"{value:.4g}"
+
+
+def crossings_record(rows, command):
+    """The crossings record in rst, one line a row and place, in the order of the values file."""
+    lines = [(row["row"], row["where"], number(row["value"]), row["unit"], row["netlist"]) for row in rows]
+    out = ["Crossings of the ranges", "=======================", "",
+           "Made outside CI by this command, from its values file:", "", "::", "", f"   {command}", ""]
+    out += table(("Row", "Where", "Value", "Unit", "Netlist"), lines)
+    return "\n".join(out) + "\n"
+
+
+def sample_number(where):
+    found = re.search(r"sample (\d+)$", where)
+    if not found:
+        raise RecordError(f"'{where}' names no sample")
+    return int(found.group(1))
+
+
+def yield_figures(rows, samples):
+    """Counts of the yield record: samples within the limits, the worst margin and time, the failures.
+
+    A sample counts as failed when any of its figures is missing or unmeasured.
+    """
+    figures = {}
+    for row in rows:
+        figures.setdefault(sample_number(row["where"]), {})[row["row"]] = row["value"]
+    if any(sample < 1 or sample > samples for sample in figures):
+        raise RecordError(f"a sample lies outside 1 to {samples}")
+
+    needed = ("offset_calibrated", "cal_time", "trim_margin")
+    complete = {sample: found for sample, found in figures.items()
+                if all(found.get(name) is not None for name in needed)}
+    offsets = [found["offset_calibrated"] for found in complete.values()]
+    return {
+        "samples": samples,
+        "measured": len(complete),
+        "failed": samples - len(complete),
+        "within_6_mv": sum(1 for offset in offsets if abs(offset) <= OFFSET_LIMIT),
+        "within_3_mv": sum(1 for offset in offsets if abs(offset) <= OFFSET_STRETCH),
+        "least_trim_margin": min((found["trim_margin"] for found in complete.values()), default=None),
+        "longest_cal_time_us": max((found["cal_time"] for found in complete.values()), default=None),
+        "worst_offset_mv": max(offsets, key=abs, default=None),
+    }
+
+
+def yield_record(rows, samples, command):
+    result = yield_figures(rows, samples)
+    lines = [
+        ("Samples run", result["samples"]),
+        ("Samples measured", result["measured"]),
+        ("Samples failed", result["failed"]),
+        (f"Calibrated within {OFFSET_LIMIT:g} mV", result["within_6_mv"]),
+        (f"Calibrated within {OFFSET_STRETCH:g} mV", result["within_3_mv"]),
+        ("Worst calibrated offset (mV)", number(result["worst_offset_mv"])),
+        ("Least trim margin (codes)", number(result["least_trim_margin"])),
+        ("Longest calibration time (us)", number(result["longest_cal_time_us"])),
+    ]
+    out = ["Calibration yield at ss_cold", "============================", "",
+           "Fixed-seed mismatch samples of the comp_offset bench on the schematic, made outside CI",
+           "by this command:", "", "::", "", f"   {command}", ""]
+    out += table(("Figure", "Result"), lines)
+    return "\n".join(out) + "\n"
+
+
+def main(arguments):
+    """records.py crossings VALUES COMMAND, or records.py yield VALUES SAMPLES COMMAND."""
+    try:
+        if len(arguments) == 4 and arguments[1] == "crossings":
+            sys.stdout.write(crossings_record(read_values(arguments[2]), arguments[3]))
+        elif len(arguments) == 5 and arguments[1] == "yield":
+            sys.stdout.write(yield_record(read_values(arguments[2]), int(arguments[3]), arguments[4]))
+        else:
+            print(main.__doc__, file=sys.stderr)
+            return 2
+    except (RecordError, ValueError) as error:
+        print(f"record failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
