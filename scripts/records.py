@@ -78,15 +78,17 @@ def sample_number(where):
 def yield_figures(rows, samples):
     """Counts of the yield record: samples within the limits, the worst margin and time, the failures.
 
-    A sample counts as failed when any of its figures is missing or unmeasured.
+    A sample counts as failed when any of its figures is missing or unmeasured. Rows of other
+    figures, such as the raw offset's sigma over all samples, are left out.
     """
+    needed = ("offset_calibrated", "cal_time", "trim_margin")
     figures = {}
     for row in rows:
-        figures.setdefault(sample_number(row["where"]), {})[row["row"]] = row["value"]
+        if row["row"] in needed:
+            figures.setdefault(sample_number(row["where"]), {})[row["row"]] = row["value"]
     if any(sample < 1 or sample > samples for sample in figures):
         raise RecordError(f"a sample lies outside 1 to {samples}")
 
-    needed = ("offset_calibrated", "cal_time", "trim_margin")
     complete = {sample: found for sample, found in figures.items()
                 if all(found.get(name) is not None for name in needed)}
     offsets = [found["offset_calibrated"] for found in complete.values()]

@@ -74,6 +74,19 @@ def test_missing_and_unmeasured_samples_count_as_failed(tmp_path):
     assert result["failed"] == 2
 
 
+def test_statistic_rows_are_left_out(tmp_path):
+    text = yield_rows([(1.0, 0.70, 28), (2.0, 0.71, 27)])
+    text += 'offset_raw,"ss_cold, sigma of 2 samples",2.3,mV,schematic\n'
+    result = records.yield_figures(records.read_values(values(tmp_path, text)), 2)
+    assert result["measured"] == 2
+
+
+def test_needed_row_without_a_sample_fails(tmp_path):
+    text = 'trim_margin,"ss_cold, sigma of 2 samples",2.3,codes,schematic\n'
+    with pytest.raises(RecordError, match="names no sample"):
+        records.yield_figures(records.read_values(values(tmp_path, text)), 2)
+
+
 def test_sample_beyond_the_count_fails(tmp_path):
     with pytest.raises(RecordError, match="outside"):
         records.yield_figures(records.read_values(values(tmp_path, yield_rows([(1.0, 0.7, 28)] * 3))), 2)
