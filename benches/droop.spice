@@ -10,6 +10,8 @@ VVDDA VDDA 0 PWL(0 0 {ramp} {vdd})
 VVDDD VDDD 0 PWL(0 0 {ramp} {vdd})
 VVREF VREF_SRC 0 PWL(0 0 {ramp} {vref})
 RVREF VREF_SRC VREF 50
+VCLK CLK_SRC 0 PULSE(0 {vdd} 30n 1n 1n 30.25n 62.5n)
+RCLK CLK_SRC CLK 50
 
 * HOLD SEQUENCE
 * Hold A samples +30.7 LSB at 1.0 us and swings the input to -32 LSB at 1.02 us.
@@ -31,7 +33,8 @@ XBUF_HIGH VDDD 0 0 VDDD VDDD HIGH sky130_fd_sc_hd__buf_2
 XBUF_LOW 0 0 0 VDDD VDDD LOW sky130_fd_sc_hd__buf_2
 
 * BLOCKS
-XSAMPLER VDDA 0 INP INN TOPP TOPN SAMPLE sar_sampler
+XBOOST VDDA 0 CLK VBOOST sar_boost
+XSAMPLER VDDA 0 VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 XDAC VREF VDDA 0 TOPP TOPN
 + HIGH HIGH HIGH HIGH HIGH LOW LOW LOW LOW LOW
 + HIGH HIGH HIGH HIGH HIGH LOW LOW LOW LOW LOW sar_cdac

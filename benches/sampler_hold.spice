@@ -23,6 +23,8 @@ vsample_source sample_drive 0 pwl(0 0 50n {vdd}
 + 35150n {vdd} 35151n 0 35350n 0 35351n {vdd} 36275n {vdd} 36276n 0)
 rsample sample_drive sample_in 100
 xbuf sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+vclk_source clk_drive 0 pulse(0 {vdd} 30n 1n 1n 30.25n 62.5n)
+rclk clk_drive clk 50
 
 * INPUT LEVELS, DROOP SWAP, THEN THE SINE
 vinp_level levelp 0 pwl(0 0 100n 0 101n 1.0 1100n 1.0 1101n 0.9375 2100n 0.9375 2101n 0.875
@@ -42,9 +44,23 @@ vinn_sine srcn leveln sin(0 -0.5 500k 18.9u)
 rinp srcp inp 1k
 rinn srcn inn 1k
 
-* SAMPLER UNDER TEST
+* SAMPLER UNDER TEST ON THE BOOSTED RAIL
 vsense_sampler vdd vdd_sampler 0
-xsampler vdd_sampler 0 inp inn topp topn sample sar_sampler
+vsense_boost vdd vdd_boost 0
+xboost vdd_boost 0 clk vboost sar_boost
+xsampler vdd_sampler 0 vboost inp inn topp topn sample sar_sampler
+
+* HELD-PLATE CAPACITANCE
+* A second sampler holds with its inputs at 0.5 V, and its plates are stepped from 0.49 V
+* to 0.51 V. The charge drawn over the step gives the capacitance that it hangs on each plate.
+xbuf_hold 0 0 0 vdd vdd sample_low sky130_fd_sc_hd__buf_2
+vprobe_input probe_input 0 0.5
+rprobe_inp probe_input probe_inp 1k
+rprobe_inn probe_input probe_inn 1k
+vprobe_plate probe_plate 0 pwl(0 0.49 2000n 0.49 2010n 0.51)
+vprobe_p probe_plate probe_topp 0
+vprobe_n probe_plate probe_topn 0
+xprobe vdd_sampler 0 vboost probe_inp probe_inn probe_topp probe_topn sample_low sar_sampler
 
 * DAC STAND-IN, 32 CU OF 80 FF PER SIDE
 xcdacp topp 0 sky130_fd_pr__cap_mim_m3_1 w=35.63 l=35.63
@@ -52,7 +68,7 @@ xcdacn topn 0 sky130_fd_pr__cap_mim_m3_1 w=35.63 l=35.63
 cstrayp topp 0 150f ; estimate, top-plate stray
 cstrayn topn 0 150f ; estimate, top-plate stray
 
-.save v(topp) v(topn) v(sample) i(vsense_sampler)
+.save v(topp) v(topn) v(sample) i(vsense_sampler) i(vsense_boost) i(vprobe_p)
 
 .control
 set num_threads=1
@@ -116,9 +132,16 @@ let sine_gain = sqrt(fit_a*fit_a + fit_b*fit_b)
 let sine_delay_ns = -1e9*atan(fit_b/fit_a)/(2*pi*500k)
 
 * DRIVER POWER AT 1 MS/S
-* Supply charge over 14 whole sine periods, scaled to one sample per us.
+* Supply charge over 14 whole sine periods, scaled to one sample per us. The boost's own
+* supply carries the gate charge of the drivers, so both pins count, and the held-plate
+* probe sampler draws only its static current.
 meas tran q_sampler integ i(vsense_sampler) from=19500n to=35250n
-let driver_power_uw = 1e6*vdd_level*q_sampler/14/1u
+meas tran q_boost integ i(vsense_boost) from=19500n to=35250n
+let driver_power_uw = 1e6*vdd_level*(q_sampler + q_boost)/14/1u
+
+* HELD-PLATE CAPACITANCE OF ONE SIDE
+meas tran q_plate integ i(vprobe_p) from=1990n to=2200n
+let plate_cap_ff = 1e15*q_plate/20m
 
 let pedestal_lsb = pedestal_worst
 echo "pedestal_lsb = $&pedestal_lsb"
@@ -129,6 +152,7 @@ echo "sine_distortion_rms_lsb = $&sine_distortion_rms_lsb"
 echo "sine_gain = $&sine_gain"
 echo "sine_delay_ns = $&sine_delay_ns"
 echo "driver_power_uw = $&driver_power_uw"
+echo "plate_cap_ff = $&plate_cap_ff"
 .endc
 
 .end

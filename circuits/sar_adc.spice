@@ -6,7 +6,9 @@
 + TRIM_WORD5 TRIM_WORD4 TRIM_WORD3 TRIM_WORD2 TRIM_WORD1 TRIM_WORD0
 
 * ANALOG BLOCKS
-XSAMPLER VDDA VSS INP INN TOPP TOPN SAMPLE sar_sampler
+* The boost runs from CLK through its own buffers on VDDA, from power-up and during reset.
+XBOOST VDDA VSS CLK VBOOST sar_boost
+XSAMPLER VDDA VSS VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 
 XDAC VREF VDDA VSS TOPP TOPN
 + PA4 PA3 PA2 PA1 PA0 PB4 PB3 PB2 PB1 PB0
