@@ -6,15 +6,14 @@ xclk2 clk_b VSS VSS VDD VDD clk_a sky130_fd_sc_hd__inv_1
 
 * LEVEL DETECTORS
 * Each sense PMOS charges its node while CLK is high, and the flop reads the node at the
-* falling edge, so a detector trips when its current exceeds about 40 nA. The current
-* grows exponentially with VBOOST - VDD above the threshold, and the far detector is six
-* times wider, so it trips about 65 mV below the final one at every corner.
-xsense_final sense_final VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; final level, VDD + 0.35 V at ff_hot
+* falling edge. The far detector is 2.5 times stronger, so it trips below the final one
+* at every corner and hands the last part of the lift to the small pump.
+xsense_final sense_final VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; final level VDD + 0.36 V at ff_hot, + 0.57 V at tt
 xreset_final sense_final clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the node while CLK is low
 xread_final_n read_final sense_final VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
 xread_final_p read_final sense_final VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
 xflop_final clk_b read_final VSS VSS VDD VDD low_final sky130_fd_sc_hd__dfxtp_1
-xsense_far sense_far VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twice the final detector
+xsense_far sense_far VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2.5 times the final detector
 xreset_far sense_far clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the node while CLK is low
 xread_far_n read_far sense_far VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
 xread_far_p read_far sense_far VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
@@ -29,20 +28,20 @@ xphase_small phase_small_b VSS VSS VDD VDD phase_small sky130_fd_sc_hd__inv_1
 xphase_big phase_big_b VSS VSS VDD VDD phase_big sky130_fd_sc_hd__inv_1
 
 * SMALL PUMP
-* Keeps VBOOST at the final level against the sampler's gate charge, in steps of about 12 mV.
+* Keeps VBOOST at the final level against the sampler's gate charge.
 xsmall phase_small phase_small_b VDD VSS VBOOST sar_boost_pump_small
 
 * BIG PUMP
-* Lifts VBOOST from VDD at power-up and stops about 65 mV short of the final level.
+* Lifts VBOOST from VDD at power-up and stops short of the final level.
 xbig phase_big phase_big_b VDD VSS VBOOST sar_boost_pump_big
 
 * CLAMP
-* Backstop only. The detectors regulate, and the clamp carries under 50 nA at tt.
-xclamp VDD VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.2 uA at VDD + 0.45 V, ff_hot
+* Backstop only. The detectors regulate.
+xclamp VDD VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so it wastes little at the regulated level
 
 * RESERVOIR
 * Tied to VDD, so VBOOST rises with the supply ramp and the pump lifts only the last 0.4 V.
-xreservoir1 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, 25 mV dip at the sampling edge with xreservoir2
+xreservoir1 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, with xreservoir2 holds the sampling-edge dip near 25 mV
 xreservoir2 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF
 
 .ends sar_boost
@@ -68,9 +67,9 @@ xbottom_n bottom transfer_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xbottom_p bottom transfer_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 5 ns edge, so the flying node stays near VBOOST
 
 * SWITCHES AND FLYING CAPACITOR
-xprecharge flying pre_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; refills 250 fF within 3 ns
-xtransfer flying transfer_off VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 250 fF within 3 ns
-xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 250 fF, 0.38 V of lift within six clock cycles
+xprecharge flying pre_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; refills the flying capacitor within 3 ns
+xtransfer flying transfer_off VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties the flying capacitor within 3 ns
+xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 290 fF, sized for the start-up lift
 
 .ends sar_boost_pump_big
 
@@ -91,8 +90,8 @@ xbottom_n bottom transfer_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xbottom_p bottom transfer_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5 ns edge, so the flying node stays near VBOOST
 
 * SWITCHES AND FLYING CAPACITOR
-xprecharge flying pre_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; refills 50 fF within 3 ns
-xtransfer flying transfer_off VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties 50 fF within 3 ns
-xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 50 fF, about 12 mV a cycle into the reservoir
+xprecharge flying pre_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; refills the flying capacitor within 3 ns
+xtransfer flying transfer_off VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties the flying capacitor within 3 ns
+xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF, outruns the sampler and the detectors at ff_hot
 
 .ends sar_boost_pump_small
