@@ -7,14 +7,17 @@ OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "sar_cdac
 # Kit nominal for sky130_fd_pr__cap_mim_m3_1: 2 fF/um2 on the drawn size plus 0.15 um.
 MIM_AREA_CAP = 2.0e-15
 MIM_EDGE_BIAS = 0.15
-UNIT_SIDE = 4.4
+UNIT_SIDE = 4.85
 
 # TOP-PLATE STRAY PER SIDE
-# Sampler and comparator figures are small-signal capacitance of each block on a held plate,
-# measured in hold at tt (sampler about 70 fF, multiplexer with the latch input pair about 65 fF).
+# Sampler and comparator figures are each block's capacitance on a held plate, from
+# sampler_hold's plate_cap_ff (worst corner) and comp_cap at tt.
+# The stray does not scale with the MIM corners, so the full-scale gain moves by about
+# 0.11 LSB for each Cu of stray between cap high and cap low, and the unit is grown until the
+# stray stays under 0.8 Cu.
 WIRE_ESTIMATE = 15e-15
-SAMPLER_ESTIMATE = 70e-15
-COMPARATOR_ESTIMATE = 65e-15
+SAMPLER_STRAY = 7e-15
+COMPARATOR_STRAY = 55e-15
 
 # smallest MIM worth drawing as a dummy
 DUMMY_FLOOR = 10e-15
@@ -30,15 +33,15 @@ PLATE_ROUTE = 2.0e-15
 DRIVER_LENGTH = 0.15
 PULL_UP_LENGTH = 0.35
 DRIVERS = {
-    16: (0.84, 0.42, 4.0, 2.0),
-    8: (0.84, 0.42, 2.4, 1.2),
-    4: (0.42, 0.42, 1.2, 0.6),
-    2: (0.42, 0.42, 0.6, 0.42),
+    16: (1.0, 0.5, 4.9, 2.45),
+    8: (0.84, 0.42, 2.9, 1.45),
+    4: (0.42, 0.42, 1.45, 0.75),
+    2: (0.42, 0.42, 0.75, 0.5),
     1: (0.42, 0.42, 0.42, 0.42),
 }
 FIRST_REASON = {
-    16: "drives 4 um pull-up",
-    8: "drives 2.4 um pull-up",
+    16: "drives 4.9 um pull-up",
+    8: "drives 2.9 um pull-up",
     4: "minimum width",
     2: "minimum width",
     1: "minimum width",
@@ -108,7 +111,7 @@ def half(control, top):
 
 def side(prefix, top):
     unit = mim_cap(UNIT_SIDE)
-    stray = WIRE_ESTIMATE + SAMPLER_ESTIMATE + COMPARATOR_ESTIMATE
+    stray = WIRE_ESTIMATE + SAMPLER_STRAY + COMPARATOR_STRAY
     dummy = 2 * unit - stray
 
     lines = []
