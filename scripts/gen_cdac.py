@@ -7,17 +7,17 @@ OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "sar_cdac
 # Kit nominal for sky130_fd_pr__cap_mim_m3_1: 2 fF/um2 on the drawn size plus 0.15 um.
 MIM_AREA_CAP = 2.0e-15
 MIM_EDGE_BIAS = 0.15
-UNIT_SIDE = 4.85
+UNIT_SIDE = 5.3
 
 # TOP-PLATE STRAY PER SIDE
-# Sampler and comparator figures are each block's capacitance on a held plate, from
-# sampler_hold's plate_cap_ff (worst corner) and comp_cap at tt.
+# Small-signal figures on a held plate are 7 fF for the sampler (sampler_hold, worst corner)
+# and 55 fF for the comparator (comp_cap at tt). Over a full-scale swing their junctions add
+# about 7 fF more, so the dummy is sized from the 84 fF that dac_gain implies at tt.
 # The stray does not scale with the MIM corners, so the full-scale gain moves by about
-# 0.11 LSB for each Cu of stray between cap high and cap low, and the unit is grown until the
-# stray stays under 0.8 Cu.
+# 0.22 LSB for each Cu of stray between cap high and cap low, and the unit is grown until
+# the stray stays near 0.7 Cu.
 WIRE_ESTIMATE = 15e-15
-SAMPLER_STRAY = 7e-15
-COMPARATOR_STRAY = 55e-15
+PLATE_STRAY = 84e-15
 
 # smallest MIM worth drawing as a dummy
 DUMMY_FLOOR = 10e-15
@@ -33,16 +33,16 @@ PLATE_ROUTE = 2.0e-15
 DRIVER_LENGTH = 0.15
 PULL_UP_LENGTH = 0.35
 DRIVERS = {
-    16: (1.0, 0.5, 4.9, 2.45),
-    8: (0.84, 0.42, 2.9, 1.45),
-    4: (0.42, 0.42, 1.45, 0.75),
-    2: (0.42, 0.42, 0.75, 0.5),
+    16: (1.2, 0.6, 5.8, 2.9),
+    8: (1.0, 0.5, 3.45, 1.75),
+    4: (0.5, 0.42, 1.75, 0.9),
+    2: (0.42, 0.42, 0.9, 0.6),
     1: (0.42, 0.42, 0.42, 0.42),
 }
 FIRST_REASON = {
-    16: "drives 4.9 um pull-up",
-    8: "drives 2.9 um pull-up",
-    4: "minimum width",
+    16: "drives 5.8 um pull-up",
+    8: "drives 3.45 um pull-up",
+    4: "drives 1.75 um pull-up",
     2: "minimum width",
     1: "minimum width",
 }
@@ -111,7 +111,7 @@ def half(control, top):
 
 def side(prefix, top):
     unit = mim_cap(UNIT_SIDE)
-    stray = WIRE_ESTIMATE + SAMPLER_STRAY + COMPARATOR_STRAY
+    stray = PLATE_STRAY
     dummy = 2 * unit - stray
 
     lines = []
