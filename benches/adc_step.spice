@@ -38,8 +38,9 @@ BPOWER POWER 0 V = v(VDDA)*(-i(VVDDA)) + v(VREF)*(-i(VVREF))
 .control
 set num_threads=1
 
-* Decisions near the flip point need the tighter relative tolerance to stay monotonic in the input.
-option reltol=1e-4
+* Default relative tolerance. Conversion decisions sit at least half an LSB from a flip point,
+* and a calibration decision that turns the other way moves the trim word by one code, well
+* inside the code-centre margin. comp_offset keeps reltol=1e-4 for its flip points.
 
 save v(RST_SRC) v(INP_SRC) v(INN_SRC) v(VREF_SRC) v(VDDA) v(POWER)
 + v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc) v(xadc.sample)
