@@ -36,7 +36,7 @@ XDAC VREF VDDA 0 TOPP TOPN
 XCOMP VDDA 0 TOPP TOPN VCM LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + CMPP CMPN sar_comp
-XVCM VREF 0 VCM sar_vcm
+XVCM VREF VDDA 0 VCM 0 sar_vcm
 XBUF_HIGH VDDD 0 0 VDDD VDDD HIGH sky130_fd_sc_hd__buf_2
 XBUF_LOW 0 0 0 VDDD VDDD LOW sky130_fd_sc_hd__buf_2
 XLOAD_P CMPP 0 0 VDDD VDDD CMPP_IN sky130_fd_sc_hd__buf_2

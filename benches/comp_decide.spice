@@ -8,7 +8,7 @@ vrefsrc vref_src 0 pwl(0 0 10n {vref})
 rref vref_src vref 50
 
 * COMMON MODE DIVIDER
-xvcm vref 0 vcm sar_vcm
+xvcm vref vdd 0 vcm 0 sar_vcm
 
 * INPUTS
 * vprep and vpren step the input by 5 mV until 170 ns, so the two earlier decisions are decisive.

@@ -8,7 +8,7 @@
 vsup vdd 0 dc {vdd}
 vrefsrc vref_src 0 dc {vref}
 rref vref_src vref 50
-xvcm vref 0 vcm sar_vcm
+xvcm vref vdd 0 vcm 0 sar_vcm
 
 * INPUTS AT THE COMMON MODE
 vinp topp 0 dc 0.5 ac 1

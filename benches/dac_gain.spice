@@ -43,7 +43,7 @@ XDAC VREF VDDA 0 TOPP TOPN PA PA PA PA PA PB PB PB PB PB NA NA NA NA NA NB NB NB
 XCOMP VDDA 0 TOPP TOPN VCM LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + CMPP CMPN sar_comp
-XVCM VREF 0 VCM sar_vcm
+XVCM VREF VDDA 0 VCM 0 sar_vcm
 XLOAD_P CMPP 0 0 VDDD VDDD CMPP_IN sky130_fd_sc_hd__buf_2
 XLOAD_N CMPN 0 0 VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 

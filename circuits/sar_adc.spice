@@ -18,7 +18,8 @@ XCOMP VDDA VSS TOPP TOPN VCM CAL CLKC CLR
 + TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0
 + CMPP CMPN sar_comp
 
-XVCM VREF VSS VCM sar_vcm
+* The divider is off once calibration is done.
+XVCM VREF VDDA VSS VCM VCM_OFF sar_vcm
 
 * LOGIC INPUT CELLS
 XIN_CLK CLK VSS VSS VDDD VDDD CLK_IN sky130_fd_sc_hd__buf_2
@@ -62,17 +63,18 @@ ALOGIC [D_TV5 D_TV4 D_TV3 D_TV2 D_TV1 D_TV0 D_LOAD D_TEST D_CMPP D_RST_N D_CLK]
 ABRIDGE_OUT [D_SAMPLE D_CAL D_CLKC D_CLR
 + D_PA4 D_PA3 D_PA2 D_PA1 D_PA0 D_PB4 D_PB3 D_PB2 D_PB1 D_PB0
 + D_NA4 D_NA3 D_NA2 D_NA1 D_NA0 D_NB4 D_NB3 D_NB2 D_NB1 D_NB0
-+ D_TP4 D_TP3 D_TP2 D_TP1 D_TP0 D_TN4 D_TN3 D_TN2 D_TN1 D_TN0]
++ D_TP4 D_TP3 D_TP2 D_TP1 D_TP0 D_TN4 D_TN3 D_TN2 D_TN1 D_TN0 CAL_DONE]
 + [L_SAMPLE L_CAL L_CLKC L_CLR
 + L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0
 + L_NA4 L_NA3 L_NA2 L_NA1 L_NA0 L_NB4 L_NB3 L_NB2 L_NB1 L_NB0
-+ L_TP4 L_TP3 L_TP2 L_TP1 L_TP0 L_TN4 L_TN3 L_TN2 L_TN1 L_TN0] logic_out
++ L_TP4 L_TP3 L_TP2 L_TP1 L_TP0 L_TN4 L_TN3 L_TN2 L_TN1 L_TN0 L_CAL_DONE] logic_out
 
 * LOGIC OUTPUT DRIVERS
 XOUT_SAMPLE L_SAMPLE VSS VSS VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_2
 XOUT_CAL L_CAL VSS VSS VDDD VDDD CAL sky130_fd_sc_hd__buf_2
 XOUT_CLKC L_CLKC VSS VSS VDDD VDDD CLKC sky130_fd_sc_hd__buf_2
 XOUT_CLR L_CLR VSS VSS VDDD VDDD CLR sky130_fd_sc_hd__buf_2
+XOUT_VCM_OFF L_CAL_DONE VSS VSS VDDD VDDD VCM_OFF sky130_fd_sc_hd__buf_2
 
 XOUT_PA4 L_PA4 VSS VSS VDDD VDDD PA4 sky130_fd_sc_hd__buf_2
 XOUT_PA3 L_PA3 VSS VSS VDDD VDDD PA3 sky130_fd_sc_hd__buf_2
