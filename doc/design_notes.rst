@@ -24,7 +24,9 @@ Charge injection acted as a gain error
 
 Input-side dummies alone did not cancel
    The dummy channel forms after the plate is already cut off, so a single gate with
-   input-side dummies left 1.5 LSB at ff_hot. This is why the finishing gate exists.
+   input-side dummies left 1.5 LSB at ff_hot, which is why the first sampler had a
+   finishing gate. The boosted sampler's switches are about 15 times smaller, and its
+   input-side dummies alone hold the pedestal within 0.17 LSB (sampler_hold).
 
 Exponential gate edges left a slow tail
    Poly RC edges on the main gates left 0.4 to 0.6 LSB still moving 4 ns after the
@@ -45,10 +47,17 @@ NMOS leakage was overestimated
    17 pA/um, so NMOS leakage does not limit the switch width.
 
 PMOS leakage at 1.1 V and 70 C
-   In hold the PMOS gate sits at VDD, which at 1.1 V is only 0.1 V above a 1.0 V
-   plate, and the LVT PMOS then leaks about 5.5 nA/um. Droop is 7.0 LSB at ff and
-   70 C with 1.1 V (sampler_hold), against 0.04 LSB at ff_hot (1.3 V). No fix that
-   keeps the transmission gate was found. The case is listed in signoff/pending.
+   In hold the PMOS gate sat at VDD, which at 1.1 V is only 0.1 V above a 1.0 V
+   plate, and the LVT PMOS then leaked about 5.5 nA/um. Droop was 7.0 LSB at ff and
+   70 C with 1.1 V (sampler_hold). The gate drivers now run from VBOOST, about 0.4 V
+   above VDD, so the PMOS gates sit above the plates in hold and the NMOS gates rise
+   above VDD in tracking. The switches shrank to 2 um NMOS and 4 um PMOS a side, and
+   droop at ff, 70 C and 1.1 V is 0.13 LSB (droop, schematic).
+
+A lifted gate leaks back through its pull-up
+   A gate bootstrapped above VDD by a capacitor leaks back through the pull-up that
+   brought it to VDD, whose n-well diode is then forward-biased. The drivers' pull-ups
+   therefore sit in an n-well on VBOOST, and VBOOST is a held rail from its own pump.
 
 DAC
 ---
@@ -58,17 +67,23 @@ Slow bottom-plate pull-up
    ss_cold, and settled the 16 Cu trial in 21.9 ns at tt. LVT pull-ups at 0.35 um
    (4 um for weight 16) settle it in 9.4 ns at ss_cold (cdac_settle).
 
-Top-plate stray exceeds one Cu
-   The plan gave the dummy 1 Cu less about 45 fF of stray. The comparator's input
-   pair and multiplexer put 63 to 74 fF on each plate and the sampler 62 to 78 fF,
-   so with 15 fF of estimated wiring the stray is about 150 fF against 1 Cu of
-   82.8 fF. No dummy can make this up, because the stray sits in the divider of every
-   DAC step. The dummy was dropped and the DAC runs about 2.5 % short at tt and more
-   at ff_hot, where the MIM capacitance is low. At +29.5 LSB this gives code 62 for
-   an ideal 61 at every corner and sample of the sign-off run (adc_step). An earlier
-   ff_hot run with ngspice's default tolerances gave 63. Growing the unit does not
-   converge while the sampler must scale with it. Doubling the unit to about 80 fF
-   halves the error and is the fix planned with the corners.
+Top-plate stray exceeded one Cu
+   The comparator's input pair and multiplexer put 63 to 74 fF on each plate and the
+   first sampler 62 to 78 fF, so with 15 fF of estimated wiring the stray was about
+   150 fF against 1 Cu of 82.8 fF, and no dummy could make it up. The DAC ran about
+   2.5 % short, and the full-scale gain error on the first blocks was -0.87 LSB at tt,
+   -0.68 at ss_cold and -1.12 at ff_hot (dac_gain). The boosted sampler (7 fF), the
+   smaller input pair (55 fF at tt, comp_cap) and a 5.3 um unit (119 fF a Cu) bring
+   the stray to about 0.7 Cu, so a dummy exists again.
+
+Small-signal stray set the dummy too large
+   With the dummy sized from the small-signal strays (77 fF at tt), dac_gain read
+   -0.07 LSB at tt and -0.21 LSB at ff_hot on the 4.85 um unit. Over a full-scale
+   swing the junctions on the plates add about 7 fF, and the stray does not scale with
+   the MIM corners, so it weighs most at ff_hot, where the MIM capacitance is low.
+   The dummy is now sized from the 84 fF that dac_gain implies at tt, and the unit was
+   grown from 4.85 to 5.3 um, which gives +0.02 LSB at tt, +0.11 at ss_cold and -0.12
+   at ff_hot.
 
 Comparator
 ----------
@@ -96,13 +111,24 @@ Decisions not monotonic in the input
    resolve flip points run with trtol=1 and reltol=1e-4.
 
 VCM sag above its budget
-   Each evaluation forms the input pair's channel, about 10 fC per side at fast
-   corners, and behind the divider with 1 pF this sags VCM by 7.7 mV at tt and
-   16 mV at ff_hot (comp_decide), against a 5 mV budget. A narrower pair, more
-   neutralisation and matched dummies did not reach it. More capacitance on VCM is
-   the direct fix, but it slows VCM's settling before the first calibration decision.
-   The calibrated offset, measured in conversion by comp_offset, is the figure that
-   counts.
+   Each evaluation forms the input pair's channel, and behind the divider with 1 pF
+   this sagged VCM by 7.7 mV at tt and 16 mV at ff_hot (comp_decide, first pair),
+   against a 5 mV budget. The pair is now 7.7 um2 a side, VCM has 2 pF with half the
+   divider resistance, and the sag is 1.3 to 7.2 mV. The flip point at the sagged
+   common mode differs from the one at 0.5 V by 0.31 mV at ff_hot (comp_decide),
+   under the 0.5 mV allowed. The lower resistance drew 4.3 uA from VREF, so the
+   divider is now switched off once calibration is done (vcm_check, 0.2 nA off at
+   ff_hot), and analog power at tt fell from 11.3 to 7.1 uW (adc_step).
+
+Input pair at the offset floor was too slow
+   A 3.7 um2 pair took 32.8 ns to decide 1 mV at ss_cold in conversion mode. A
+   shorter channel made it worse, because the LVT threshold rises below 0.35 um. The
+   pair is 4 fingers of 5.5/0.35 a side (7.7 um2), which decides in 17.0 ns there
+   (comp_decide) and still sets the raw offset sigma near 3 mV.
+
+LVT PMOS below 0.35 um has no model
+   A pfet_01v8_lvt drawn at 0.15 um stops ngspice with "could not find a valid
+   modelname". The VCM divider's top switch is drawn at 0.35 um.
 
 Logic and co-simulation
 -----------------------
@@ -131,3 +157,23 @@ Maximum time step
 Power window during the supply ramp
    At ss_cold SAMPLE glitched low during the supply ramp, and the power average
    started there. The window now starts at the first sampling edge after cal_done.
+
+Default tolerance in adc_step
+   adc_step ran at reltol=1e-4, which comp_offset needs for its flip points. Its
+   conversions sit at code centres, at least half an LSB from any flip point, and a
+   calibration decision that turns the other way moves the trim word by one code. At
+   the default tolerance the codes, trim word and power are unchanged at tt (0 LSB,
+   11.30 against 11.28 uW) and the run takes 121 instead of 320 CPU seconds.
+
+Tolerance cannot change inside one transient
+   To tighten reltol only around decisions, comp_offset was paused at the edges of
+   decision windows with stop when time = T, and each resume ran after an option
+   command. The figures came out identical whether the option in the windows was
+   1e-3 or 1e-4, so ngspice keeps the tolerance that the run started with. The deck
+   keeps reltol=1e-4 throughout.
+
+Boosted rail in the converter decks
+   The boost's pump switches every clock cycle, and in comp_offset it costs about
+   half of the run: 105 CPU seconds at tt with sar_boost, 55 s with VBOOST from an
+   ideal source (a diagnostic run only, never a bench).
+

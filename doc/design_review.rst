@@ -121,3 +121,101 @@ was eased for any of them.
        before the sampler and DAC sizes were fixed. A transistor-level Nyquist
        record at ss_cold stays a recorded make target.
      - Own row sampler_tau at every corner (sampler_tau bench).
+
+The first converter was reviewed against its sign-off run (cases F1 to F7), and the
+revision that answers it was reviewed before it was built (cases V1 to V5). Figures
+below are from the schematic unless the extracted comparator is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - serious
+     - The top-plate stray, about 150 fF a side, exceeded 1 Cu (82.8 fF), so no
+       dummy fitted and the DAC ran 2.5 to 3 % short. The convert rows held at
+       exactly their 1 LSB limit.
+     - Boosted sampler (7 fF on a plate), input pair of 7.7 um2 (55 fF), unit
+       grown to 5.3 um (119 fF a Cu) and a dummy sized from the full-scale stray.
+       Full-scale gain error +0.02, +0.11 and -0.12 LSB at tt, ss_cold and
+       ff_hot.
+     - Own row dac_gain at every corner; convert with three samples a corner.
+   * - F2
+     - serious
+     - The sampler PMOS gate sat 0.1 V above a 1.0 V plate in hold at 1.1 V, and
+       droop reached 6.8 LSB at ff, 70 C and 1.1 V.
+     - Gate drivers on VBOOST, so the PMOS gates rise about 0.4 V above VDD in
+       hold. Droop 0.13 LSB at ff, 70 C and 1.1 V.
+     - Own row droop_low_supply.
+   * - F3
+     - serious
+     - The sign-off run took 23 minutes on 8 cores, 142 of its 153 CPU-minutes in
+       comp_offset.
+     - Bisection flip-point search (12 decisions a search, 2.91 us simulated)
+       and the default tolerance in adc_step. The boost's pump doubles the cost
+       of both converter decks, and comp_offset stays above 40 s a run (listed).
+     - CI time of each landing; bench CPU times in the README.
+   * - F4
+     - minor
+     - sampler_tau was loaded by a MIM stand-in and a 150 fF estimate.
+     - The real sar_cdac and sar_comp load it, in one staircase transient.
+     - sampler_tau.
+   * - F5
+     - minor
+     - VCM sagged 11 to 27 mV during calibration decisions, and no run showed
+       what the sag costs in offset.
+     - comp_decide prints the flip-point shift between the sagged common mode and
+       0.5 V, 0.31 mV at ff_hot against 0.5 mV allowed, with 2 pF on VCM.
+     - comp_decide at ff_hot; offset_calibrated.
+   * - F6
+     - minor
+     - The logic's outputs carry an assumed 400 ps in the co-simulation.
+     - Not fixed yet. The gate-level run of the synthesised logic is to give the
+       figure (listed in signoff/pending).
+     - None yet.
+   * - F7
+     - minor
+     - Supplies, clock and reset were typed twice, in adc_step and comp_offset.
+     - One included stimulus file, benches/stimulus.spice.
+     - Reading of both decks.
+   * - V1
+     - serious
+     - A gate bootstrapped above VDD leaks back through its pull-up, whose drain
+       diode to an n-well at VDD is forward-biased.
+     - The drivers run from VBOOST, a held rail from sar_boost, with their
+       pull-ups in an n-well on VBOOST.
+     - droop_low_supply; boost_check (ripple, listed while above 50 mV).
+   * - V2
+     - serious
+     - In conversion a PMOS VCM tie with its gate at VDD faced a plate at 1.0 V
+       and leaked 0.16 to 0.28 LSB over 1 us.
+     - The ties are NMOS only.
+     - droop_low_supply; the crossings at 0.55 V.
+   * - V3
+     - serious
+     - The 1 kOhm source takes 2.8 ns of the time constant and does not scale, so
+       a sampler that grows with the unit runs out of sampler_tau.
+     - NMOS gates rise to VBOOST in tracking, so the switches shrank to 2 um NMOS
+       and 4 um PMOS a side. sampler_tau is 12.4 ns at ss_cold with the 5.3 um
+       unit.
+     - sampler_tau; dac_gain.
+   * - V4
+     - serious
+     - With the extracted comparator, 60 comp_offset runs of 100 to 150 s would
+       take 34 to 40 minutes on 8 cores.
+     - Bisection search. Tightening the tolerance only around decisions was
+       tried and does not work in ngspice, which keeps the tolerance a transient
+       starts with. The 40 s target is missed (listed with its best figure).
+     - CI time of each landing.
+   * - V5
+     - minor
+     - The sag scales with the pair's gate charge, and at ss_cold a trim found
+       10 mV low in common mode moves by about 1 mV.
+     - 2 pF on VCM with half the divider resistance, and the divider switched off
+       once calibration is done, so conversion draws no divider current.
+     - comp_decide at ff_hot; vcm_check (off_current_na); offset_calibrated.

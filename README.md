@@ -13,15 +13,18 @@ Supply is 1.1 to 1.3 V, temperature 0 to 70 C, the reference 1.0 V, so full scal
 50 mV.
 
 ```
-      INP --[1k]--+                          VREF --+-- sar_vcm --> VCM (1 pF)
-                  |                                 |
-            +-----v------+   TOPP/TOPN   +----------v--------+
+           CLK --> sar_boost
+                       | VBOOST (VDD + 0.4 V)
+      INP --[1k]--+    |                     VREF --+-- sar_vcm --> VCM (2 pF, divider
+                  |    |                            |               off after calibration)
+            +-----v----v-+   TOPP/TOPN   +----------v--------+
             | sar_sampler|-------+------>| sar_cdac          |
-            +-----^------+       |       | split MIM halves, |
-      INN --[1k]--+              |       | drivers on VREF   |
-                  |              |       +---------^---------+
-               SAMPLE            v                 | DAC[19:0]
-                  |      +-------+--------+        |
+            | drivers on |       |       | split MIM halves, |
+            | VBOOST     |       |       | drivers on VREF   |
+            +-----^------+       |       +---------^---------+
+      INN --[1k]--+              |                 | DAC[19:0]
+                  |              v                 |
+               SAMPLE    +-------+--------+        |
                   |      | sar_comp       |  CAL   |
                   |      | cal mux, Strong|<-------+---- VCM
                   |      | ARM, trim 2x5b |<-- TRIM[9:0], CLR
