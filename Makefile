@@ -36,6 +36,7 @@ blocks:
 # Both write a committed record in doc/, failures too.
 CROSSINGS := benches/crossings.toml
 YIELD_SAMPLES := 200
+YIELD_JOBS ?= 2
 
 crossings: cosim
 	-signoff run -j 2 $(CROSSINGS)
@@ -43,7 +44,7 @@ crossings: cosim
 	    "signoff run $(CROSSINGS)" > doc/crossings.rst
 
 yield: cosim
-	-signoff sim -j 2 $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES) --out build/signoff/yield
+	-signoff sim -j $(YIELD_JOBS) $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES) --out build/signoff/yield
 	$(PYTHON) scripts/records.py yield build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
 	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" > doc/yield.rst
 
