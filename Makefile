@@ -3,13 +3,14 @@
 SHELL  := /bin/bash
 CONFIG := signoff/sar.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 COSIM_LIB := build/cosim/sar_logic_cosim.so
 RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim typical blocks crossings yield test unit signoff clean
+.PHONY: all cosim layout picture typical blocks crossings yield test unit signoff clean
 
-all: cosim
+all: cosim layout
 
 # LOGIC CO-SIMULATION LIBRARY
 # vlnggen names its library after a .v source, so the .sv build comes out as .so and is renamed.
@@ -22,14 +23,27 @@ $(COSIM_LIB): $(RTL)
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# COMPARATOR LAYOUT
+# PYTHON_EXE is a Python with the klayout module.
+GDS := build/gds/sar_comp.gds
+
+layout: $(GDS)
+
+$(GDS): scripts/draw_sar_comp.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) scripts/draw_sar_comp.py $@
+
+picture: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=doc/sar_comp_layout.png -r scripts/draw_sar_comp.py
+
 # WHOLE CONVERTER AT TYPICAL
-typical: cosim
+typical: cosim layout
 	signoff sim $(CONFIG) adc_step --corner tt
 
 # BLOCK BENCHES AT THE THREE CORNERS
 BLOCK_BENCHES := sampler_tau sampler_hold cdac_settle comp_trim comp_decide comp_noise vcm_check
 
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # RECORDS OUTSIDE CI
@@ -37,12 +51,12 @@ blocks:
 CROSSINGS := benches/crossings.toml
 YIELD_SAMPLES := 200
 
-crossings: cosim
+crossings: cosim layout
 	-signoff run -j 2 $(CROSSINGS)
 	$(PYTHON) scripts/records.py crossings build/signoff/crossings/spec/values.csv \
 	    "signoff run $(CROSSINGS)" > doc/crossings.rst
 
-yield: cosim
+yield: cosim layout
 	-signoff sim -j 2 $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES) --out build/signoff/yield
 	$(PYTHON) scripts/records.py yield build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
 	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" > doc/yield.rst
@@ -52,7 +66,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole, then the pending list is printed.
-signoff: cosim
+signoff: cosim layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case "$$config" in *.limits.toml) continue ;; esac; \

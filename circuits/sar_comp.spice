@@ -11,8 +11,6 @@ xmcp_n VCM CAL inp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd
 xmsn_n TOPN calb inn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.8 ns into the latch input at 0.5 V, ss_cold
 xmsn_p TOPN CAL inn VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.8 ns into the latch input at 0.5 V, ss_cold
 xmcn_n VCM CAL inn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS tie, 0.07 nA off at ff_hot
-cwinp inp VSS 1f $ estimate, latch input route
-cwinn inn VSS 1f $ estimate, latch input route
 
 * KICKBACK NEUTRALIZATION
 * The input pair pulls charge from its gates when the tail falls. A late copy of CLKC pushes
@@ -49,10 +47,6 @@ xrxp xp CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xrxn xn CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets in under 5 ns
 xrdp dp CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets in under 5 ns
 xrdn dn CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets in under 5 ns
-cwdp dp VSS 1f $ estimate, integration node route
-cwdn dn VSS 1f $ estimate, integration node route
-cwxp xp VSS 1f $ estimate, latch output route
-cwxn xn VSS 1f $ estimate, latch output route
 
 * OUTPUT SR LATCH
 * Two inverters keep the NAND latch state off the latch outputs, which would otherwise
