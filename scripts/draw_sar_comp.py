@@ -84,7 +84,7 @@ class Drawing:
         """mcons along an li column from y1 to y2, with the met1 cover."""
         count = max(1, int((y2 - y1 + 0.19 + 1e-6) // 0.36))
         span = count * 0.36 - 0.19
-        start = (y1 + y2) / 2 - span / 2
+        start = snap((y1 + y2) / 2 - span / 2)
         for index in range(count):
             self.box("mcon", x - 0.085, start + index * 0.36, x + 0.085, start + index * 0.36 + CONTACT)
         return start - 0.06, start + span + 0.06
@@ -94,15 +94,21 @@ class Drawing:
         inner1, inner2 = y1 + 0.06, y2 - 0.06
         count = max(1, int((inner2 - inner1 + 0.17 + 1e-6) // 0.34))
         span = count * 0.34 - 0.17
-        start = (inner1 + inner2) / 2 - span / 2
+        start = snap((inner1 + inner2) / 2 - span / 2)
         for index in range(count):
             self.box("licon", x - 0.085, start + index * 0.34, x + 0.085, start + index * 0.34 + CONTACT)
         return start - 0.08, start + span + 0.08
 
-    def contact_stack(self, x, y1, y2):
-        """Diffusion column to met1: licons, li, mcons, met1 strip of STRIP width."""
+    def contact_stack(self, x, y1, y2, span=None):
+        """Diffusion column to met1: licons, li, mcons, met1 strip of STRIP width.
+
+        span limits the met1 to part of the column, to keep it off its neighbours."""
         li1, li2 = self.licon_column(x, y1, y2)
         self.box("li", x - 0.085, li1, x + 0.085, li2)
+        if span:
+            m1, m2 = self.mcon_column(x, max(li1, span[0]), min(li2, span[1]))
+            self.box("met1", x - STRIP / 2, min(m1, span[0]), x + STRIP / 2, max(m2, span[1]))
+            return
         m1, m2 = self.mcon_column(x, li1, li2)
         self.box("met1", x - STRIP / 2, min(m1, y1), x + STRIP / 2, max(m2, y2))
 
@@ -116,7 +122,7 @@ class Drawing:
         self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
 
     def mos(self, x, y, kind, w, l, strips, gates, lvt=False, gate_side=None, contact_y=None,
-            shift=None):
+            shift=None, contacts=True, spans=None):
         """A row of fingers on one diffusion from (x, y), lower left.
 
         strips lists the source or drain nets (one more than gates), gates the gate nets. Runs of one
@@ -140,10 +146,10 @@ class Drawing:
         strip_x += [left + l + DIFF_GAP / 2 for left in gate_left[:-1]]
         strip_x += [gate_left[-1] + l + 0.145]
         pins = {"strips": [], "gates": []}
-        for net, sx in zip(strips, strip_x):
+        for index, (net, sx) in enumerate(zip(strips, strip_x)):
             if net is None:
                 continue
-            self.contact_stack(sx, y, y + w)
+            self.contact_stack(sx, y, y + w, spans[index] if spans else None)
             pins["strips"].append((net, sx, y, y + w))
 
         for index, left in enumerate(gate_left):
@@ -163,6 +169,8 @@ class Drawing:
             edge = y + w if side == "top" else y
             for member in members:
                 self.box("poly", gate_left[member], edge, gate_left[member] + l, cy)
+            if not contacts:
+                continue
             if len(members) > 1 or l < 0.27:
                 widen = 0.135 - l / 2 if l < 0.27 else 0
                 self.box("poly", first - widen, cy - 0.165, last + widen, cy + 0.165)
@@ -190,14 +198,14 @@ class Drawing:
             self.box("nwell", x1 - 0.25, y - 0.25, x2 + 0.25, y + height + 0.25)
         count = max(1, int((x2 - x1 - 0.26 + 0.17 + 1e-6) // 0.34))
         span = count * 0.34 - 0.17
-        start = (x1 + x2) / 2 - span / 2
+        start = snap((x1 + x2) / 2 - span / 2)
         cy = y + height / 2
         for index in range(count):
             self.box("licon", start + index * 0.34, cy - 0.085, start + index * 0.34 + CONTACT, cy + 0.085)
         self.box("li", start - 0.08, cy - 0.085, start + span + 0.08, cy + 0.085)
         count = max(1, int((span + 0.16 + 0.19 + 1e-6) // 0.36))
         mspan = count * 0.36 - 0.19
-        mstart = (x1 + x2) / 2 - mspan / 2
+        mstart = snap((x1 + x2) / 2 - mspan / 2)
         for index in range(count):
             self.box("mcon", mstart + index * 0.36, cy - 0.085, mstart + index * 0.36 + CONTACT, cy + 0.085)
         self.box("met1", min(x1, mstart - 0.06), cy - 0.145, max(x2, mstart + mspan + 0.06), cy + 0.145)
@@ -213,7 +221,7 @@ class Drawing:
         cx = x + 0.17
         count = max(1, int((y2 - y1 - 0.26 + 0.17 + 1e-6) // 0.34))
         span = count * 0.34 - 0.17
-        start = (y1 + y2) / 2 - span / 2
+        start = snap((y1 + y2) / 2 - span / 2)
         for index in range(count):
             self.box("licon", cx - 0.085, start + index * 0.34, cx + 0.085, start + index * 0.34 + CONTACT)
         self.box("li", cx - 0.085, start - 0.08, cx + 0.085, start + span + 0.08)
@@ -326,15 +334,18 @@ PAIR_LOW, PAIR_HIGH = 6.0, 12.80       # diffusion bottoms of the two pair rows
 PAIR_W = 5.5
 GAP_LOW, GAP_HIGH = 11.87, 12.43       # gate contact levels between the rows
 TRIM_Y = 19.2                          # trim units and latch NMOS
-DP_Y = 18.83                           # dp track and trim gate contacts
-TRIM_TRACK = 20.4
-D1 = Row(21.0, 0.64)
+DP_Y = 18.83                           # dp track
+TRIM_BAR = 19.0                        # poly bar of the trim unit gates
+TRIM_TRACK = 18.4
+D1 = Row(14.6, 0.64)
 D2 = Row(24.8, 0.64, stagger=True)
 INNER = -3.6                           # inner end of the trim array
-RAIL_END = -36.6
-VSS_TRUNK, VDD_TRUNK = -36.4, -37.2
+RAIL_END = -20.0
+VSS_TRUNK, VDD_TRUNK = -19.0, -19.8
 CLKC_TRUNK = -3.5
-UNITS = [1, 2, 4, 8, 16]
+# Each bit is drawn as fingers of one width, so that dp carries little gate wiring: bit 0 is one
+# unit (0.42 um), bit 1 one finger of two units, bits 2 to 4 one, two and four fingers of four.
+TRIM_BITS = [(1, 0.42), (1, 0.84), (1, 1.68), (2, 1.68), (4, 1.68)]
 LATCH_X = -7.0
 
 
@@ -344,12 +355,13 @@ def draw_half(d, labels):
     d.vwire("met3", CLKC_TRUNK, 3.93, 24.5, 0.3)
     d.via2(CLKC_TRUNK, 3.93)
     d.via3(CLKC_TRUNK, 24.5)
-    d.tap(RAIL_END, -2.94, 18.0, "p")
 
     # CALIBRATION MULTIPLEXER
-    d.mos(-8.6, 6.0, "p", 5.0, 0.35, ["inp", "TOPP"], ["CAL"], lvt=True)
+    d.mos(-8.6, 6.0, "p", 5.0, 0.35, ["inp", "TOPP"], ["CAL"], lvt=True,
+          spans=[(8.4, 9.0), (6.0, 6.5)])
     d.tap_column(-9.24, 6.0, 11.0, "n")
-    d.mos(-7.0, 6.0, "n", 5.0, 0.35, ["TOPP", "inp", "VCM"], ["calb", "CAL"], lvt=True)
+    d.mos(-7.0, 6.0, "n", 5.0, 0.35, ["TOPP", "inp", "VCM"], ["calb", "CAL"], lvt=True,
+          spans=[(6.0, 6.5), (8.4, 9.0), (6.0, 6.5)])
     d.vwire("met1", -7.815, 5.5, 6.1, STRIP)
     d.vwire("met1", -6.855, 5.5, 6.1, STRIP)
     d.box("met1", -7.945, 5.5, -6.725, 5.8)
@@ -368,8 +380,10 @@ def draw_half(d, labels):
     d.vwire("met1", -6.535, 11.37, 12.1, STRIP)
     d.stack(-6.535, 12.1, "met4")
     d.stack(-9.07, 10.8, "met3")
-    d.vwire("met3", -9.07, 10.8, D1.ntap + 0.17, 0.3)
-    d.stack(-9.07, D1.ntap + 0.17, "met3")
+    d.vwire("met3", -9.07, 10.8, D1.ntap - 0.5, 0.3)
+    d.hwire("met3", -9.9, -9.07, D1.ntap - 0.5, 0.3)
+    d.vwire("met3", -9.9, D1.ntap - 0.5, D1.ntap + 0.17, 0.3)
+    d.stack(-9.9, D1.ntap + 0.17, "met3")
 
     # KICKBACK CAPACITOR
     # The bottom plate is reached on met2 because other met3 must keep 1.2 um from it.
@@ -382,7 +396,7 @@ def draw_half(d, labels):
     d.via2(-15.015, 8.7)
 
     # INPUT PAIR TRUNKS
-    d.vwire("met3", -2.2, 6.8, 19.36, 0.3)
+    d.vwire("met3", -2.2, 10.4, 19.36, 0.3)
 
     # LATCH NMOS
     d.mos(-2.345, TRIM_Y, "n", 0.6, 0.15, ["yp", "dp"], ["VDD"], contact_y=20.17)
@@ -401,10 +415,11 @@ def draw_half(d, labels):
     d.vwire("met1", -2.03, 20.1, 20.6, 0.29)
     d.box("met1", -2.175, 21.4, -0.825, 21.7)
     d.vwire("met1", -0.955, 21.4, 22.0, STRIP)
-    d.vwire("met1", -2.03, 22.2, D1.ntap + 0.3, 0.29)
-    d.hwire("met1", -3.8, -2.03, D1.ntap + 0.17, 0.29)
+    d.box("met1", -2.73, 22.05, -1.9, 22.35)
+    d.stack(-2.6, 22.2, "met3")
+    d.vwire("met3", -2.6, 22.2, D2.ntap + 0.17, 0.3)
+    d.stack(-2.6, D2.ntap + 0.17, "met3")
     d.box("met1", -1.285, 21.1, -1.025, 21.7)
-    d.box("nwell", -3.65, 22.3, -1.61, D1.ntap + 0.55)
     d.vwire("met2", -1.395, DP_Y, 22.11, 0.2)
     d.via1(-1.395, 19.46)
     d.via1(-1.395, 22.11)
@@ -413,34 +428,36 @@ def draw_half(d, labels):
     d.via2(CLKC_TRUNK, 22.69)
 
     # TRIM ARRAY AND ITS CONTROL
+    # One poly bar joins every unit gate and is contacted once, next to the largest bit.
     right = INNER
-    for bit, count in enumerate(UNITS):
-        length = 0.28 + 0.9 * count
+    for bit in reversed(range(len(TRIM_BITS))):
+        fingers, width = TRIM_BITS[bit]
+        length = 0.28 + 0.9 * fingers
         left = right - length
-        pins = d.mos(left, TRIM_Y, "n", 0.42, 0.6, ["ctp%d" % bit] * (count + 1), ["dp"] * count,
-                     lvt=True, gate_side=["bottom"] * count, contact_y=DP_Y)
+        pins = d.mos(left, TRIM_Y, "n", width, 0.6, ["ctp%d" % bit] * (fingers + 1), ["dp"] * fingers,
+                     lvt=True, gate_side=["bottom"] * fingers, contact_y=TRIM_BAR, contacts=False)
         for net, x, y1, y2 in pins["strips"]:
-            d.vwire("met1", x, y2 - 0.1, TRIM_TRACK, STRIP)
+            d.vwire("met1", x, TRIM_TRACK, y1 + 0.1, STRIP)
             d.via1(x, TRIM_TRACK)
         strips = [x for _, x, _, _ in pins["strips"]]
         d.hwire("met2", strips[0], strips[-1], TRIM_TRACK, 0.2)
-        for net, x, y in pins["gates"]:
-            d.via1(x, y)
         centre = (left + right) / 2
         cell = inverter(d, centre - 0.55, D1, 0.64, 0.42)
-        d.via1(*cell["out_n"])
-        d.vwire("met2", cell["out_n"][0], TRIM_TRACK, cell["out_n"][1], 0.2)
+        d.via1(*cell["out_p"])
+        d.vwire("met2", cell["out_p"][0], cell["out_p"][1], TRIM_TRACK, 0.2)
         d.via1(*cell["in"])
-        d.vwire("met2", cell["in"][0], cell["in"][1], 24.45, 0.2)
-        d.box("met2", cell["in"][0] - 0.13, 24.29, cell["in"][0] + 0.13, 24.45)
-        labels.append(("met2", cell["in"][0], 24.35, "TRIMP%d" % bit, "TRIMN%d" % bit))
-        if bit == len(UNITS) - 1:
-            outer = left
-        right = left - 0.6
-    d.hwire("met2", outer + 0.3, -1.395, DP_Y, 0.2)
-    d.vwire("met1", RAIL_END + 0.3, 18.17, D1.base + 0.17, 0.29)
+        d.vwire("met2", cell["in"][0], D1.base - 0.45, cell["in"][1], 0.2)
+        d.box("met2", cell["in"][0] - 0.13, D1.base - 0.45, cell["in"][0] + 0.13, D1.base - 0.29)
+        labels.append(("met2", cell["in"][0], D1.base - 0.37, "TRIMP%d" % bit, "TRIMN%d" % bit))
+        outer = left
+        right = left - 0.3
+    d.box("poly", outer + DIFF_END, TRIM_BAR - 0.125, INNER + 0.3, TRIM_BAR + 0.125)
+    d.poly_contact(INNER + 0.35, TRIM_BAR)
+    d.via1(INNER + 0.35, TRIM_BAR)
+    d.box("met2", INNER + 0.25, DP_Y - 0.1, INNER + 0.45, TRIM_BAR)
+    d.hwire("met2", INNER + 0.25, -1.395, DP_Y, 0.2)
     D1.rails(d, RAIL_END, -3.7)
-    d.box("met1", VDD_TRUNK - 0.15, D1.ntap + 0.025, RAIL_END, D1.ntap + 0.315)
+    d.hwire("met1", -3.8, -3.0, D1.base + 0.17, 0.29)
 
     # OUTPUT BUFFERS
     first = inverter(d, -2.0, D2, 0.42, 0.64, flip=True)
@@ -459,14 +476,12 @@ def draw_half(d, labels):
     d.via1(*latch["b"])
 
     # SUPPLY TRUNKS
-    for y in (18.17, D1.base + 0.17, D2.base + 0.17):
+    for y in (D1.base + 0.17, D2.base + 0.17):
         d.stack(VSS_TRUNK, y, "met3")
-    d.vwire("met3", VSS_TRUNK, 18.17, D2.base + 0.17, 0.3)
+    d.vwire("met3", VSS_TRUNK, D1.base + 0.17, D2.base + 0.17, 0.3)
     for y in (D1.ntap + 0.17, D2.ntap + 0.17):
         d.stack(VDD_TRUNK, y, "met3")
     d.vwire("met3", VDD_TRUNK, D1.ntap + 0.17, D2.ntap + 0.17, 0.3)
-    d.hwire("met1", VSS_TRUNK - 0.2, RAIL_END, 18.17, 0.29)
-    d.hwire("met1", VSS_TRUNK - 0.2, RAIL_END, D1.base + 0.17, 0.29)
 
 
 def draw_centre(d):
@@ -484,10 +499,12 @@ def draw_centre(d):
     # INPUT PAIR
     # Common centroid: A B B A over B A A B, each row between dummies tied to VSS.
     row1 = d.mos(-1.44, PAIR_LOW, "n", PAIR_W, 0.35, ["yp", "tail", "yn", "tail", "yp"],
-                 ["inp", "inn", "inn", "inp"], lvt=True, contact_y=GAP_LOW, shift={1: -0.25})
+                 ["inp", "inn", "inn", "inp"], lvt=True, contact_y=GAP_LOW, shift={1: -0.25},
+                 spans=[(10.1, 10.7), (6.0, 7.3), (10.6, 11.2), (6.0, 7.3), (10.1, 10.7)])
     row2 = d.mos(-1.44, PAIR_HIGH, "n", PAIR_W, 0.35, ["yn", "tail", "yp", "tail", "yn"],
                  ["inn", "inp", "inp", "inn"], lvt=True, gate_side=["bottom"] * 4, contact_y=GAP_HIGH,
-                 shift={1: 0.25})
+                 shift={1: 0.25},
+                 spans=[(16.2, 16.8), (14.2, 14.8), (17.2, 17.8), (14.2, 14.8), (16.2, 16.8)])
     for x in (-0.65, 0.65):
         d.box("met1", x - 0.13, 5.55, x + 0.13, PAIR_LOW + 0.1)
     for sign in (-1, 1):
@@ -515,22 +532,22 @@ def draw_centre(d):
 
     # Drains and sources
     for x in (-1.295, 1.295):
-        d.via1(x, 7.0)
+        d.via1(x, 10.4)
         d.via1(x, 16.5)
-    d.via1(0.0, 8.0)
+    d.via1(0.0, 10.9)
     d.via1(0.0, 17.5)
-    d.hwire("met2", -2.2, 1.295, 7.0, 0.2)
-    d.hwire("met2", 0.0, 2.2, 8.0, 0.2)
+    d.hwire("met2", -2.2, 1.295, 10.4, 0.2)
+    d.hwire("met2", 0.0, 2.2, 10.9, 0.2)
     d.hwire("met2", -1.295, 2.2, 16.5, 0.2)
     d.hwire("met2", -2.2, 0.0, 17.5, 0.2)
-    d.via2(-2.2, 7.0)
+    d.via2(-2.2, 10.4)
     d.via2(-2.2, 17.5)
-    d.via2(2.2, 8.0)
+    d.via2(2.2, 10.9)
     d.via2(2.2, 16.5)
     for x in (-0.65, 0.65):
-        d.stack(x, 9.5, "met3")
+        d.stack(x, 7.0, "met3")
         d.stack(x, 14.5, "met3")
-        d.vwire("met3", x, 9.5, 14.5, 0.3)
+        d.vwire("met3", x, 7.0, 14.5, 0.3)
 
     # LATCH CROSSINGS
     d.via1(-0.515, 19.45)
