@@ -346,7 +346,7 @@ CLKC_TRUNK = -3.5
 # Each bit is drawn as fingers of one width, so that dp carries little gate wiring: bit 0 is one
 # unit (0.42 um), bit 1 one finger of two units, bits 2 to 4 one, two and four fingers of four.
 TRIM_BITS = [(1, 0.42), (1, 0.84), (1, 1.68), (2, 1.68), (4, 1.68)]
-LATCH_X = -7.0
+LATCH_X = -5.0
 
 
 def draw_half(d, labels):
@@ -460,14 +460,14 @@ def draw_half(d, labels):
     d.hwire("met1", -3.8, -3.0, D1.base + 0.17, 0.29)
 
     # OUTPUT BUFFERS
-    first = inverter(d, -2.0, D2, 0.42, 0.64, flip=True)
-    second = inverter(d, -3.2, D2, 0.42, 0.64, flip=True)
+    # The first buffer sits straight above the latch output, so that xp rises on one via stack.
+    first = inverter(d, -0.88, D2, 0.42, 0.64, flip=True)
+    second = inverter(d, -2.0, D2, 0.42, 0.64, flip=True)
     d.box("met1", second["in"][0], D2.cy - 0.145, first["edge"] + 0.14, D2.cy + 0.145)
     d.via1(*first["in"])
     d.via2(*first["in"])
     d.stack(-0.515, 22.11, "met3")
     d.vwire("met3", -0.515, 22.11, D2.cy, 0.3)
-    d.hwire("met3", first["in"][0], -0.515, D2.cy, 0.3)
     latch = nand3(d, LATCH_X, D2, False)
     d.via1(*second["out_n"])
     d.hwire("met2", latch["a"][0], second["out_n"][0], second["out_n"][1], 0.2)
@@ -594,7 +594,7 @@ def draw_centre(d):
     calb = inverter(d, -17.4, D2, 0.42, 0.42)
     late2 = inverter(d, -15.6, D2, 0.42, 0.42)
     late1 = inverter(d, -14.2, D2, 0.42, 0.42)
-    clear = inverter(d, 4.2, D2, 0.42, 0.42)
+    clear = inverter(d, 2.35, D2, 0.42, 0.42)
     d.stack(*late1["in"], "met3")
     d.vwire("met3", late1["in"][0], 24.5, late1["in"][1], 0.3)
     d.via3(late1["in"][0], 24.5)
