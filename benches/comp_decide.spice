@@ -63,6 +63,12 @@ xbtn2 tn2_src 0 0 vdd vdd tn2 sky130_fd_sc_hd__buf_2
 xbtn1 tn1_src 0 0 vdd vdd tn1 sky130_fd_sc_hd__buf_2
 xbtn0 tn0_src 0 0 vdd vdd tn0 sky130_fd_sc_hd__buf_2
 
+* CALIBRATION OFFSET
+* In calibration mode the raw offset that the trim cancels is stood in for by a current between
+* the latch inputs, switched on with CAL. Through the two VCM ties it acts as a differential source
+* at the inputs, so no device inside the comparator is named and the extracted netlist runs too.
+ioff xdut.inn xdut.inp pwl(0 0 1u 0)
+
 * COMPARATOR AND ITS LOAD
 xdut vdd_comp 0 topp topn vcm cal clkc clr tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 cmpp cmpn sar_comp
 xbufp cmpp 0 0 vdd vdd cmpp_out sky130_fd_sc_hd__buf_2
@@ -73,18 +79,10 @@ set num_threads=1
 * With the default truncation and relative tolerances the latch resolves on numerical noise
 * near the flip point at the fast corners, so both are tightened.
 option trtol=1 reltol=1e-4
-save v(vdd) v(clkc) v(cmpp_out) v(cmpn_out) v(topp) v(topn) v(vcm) i(vsupc)
+save v(vdd) v(clkc) v(cmpp_out) v(cmpn_out) v(topp) v(topn) v(vcm) i(vsupc) v(xdut.inp) v(xdut.inn)
 tran 1n 20n
 let level = v(vdd)[length(v(vdd)) - 1]
-let shift1 = @m.xdut.xinp1.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let shift2 = @m.xdut.xinp2.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let shift3 = @m.xdut.xinp3.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let shift4 = @m.xdut.xinp4.msky130_fd_pr__nfet_01v8_lvt[delvto]
 set level = "$&level"
-set shift1 = "$&shift1"
-set shift2 = "$&shift2"
-set shift3 = "$&shift3"
-set shift4 = "$&shift4"
 destroy all
 setplot const
 let vhigh = $level
@@ -206,35 +204,39 @@ set step = "$&step"
 destroy all
 
 * CAL MODE, TRIMP AT 30
-* With the inputs tied to VCM, the raw offset that the trim cancels is stood in for by a threshold
-* shift on the TOPP-side input fingers. The shift at which the decision flips is searched first,
-* and the timed runs sit 1 mV of threshold either side of it. Each run takes its prior decision in
-* convert mode from a 20 mV input, before CAL rises at 450 ns.
+* Each run reads the offset as the mean voltage that the current leaves between the latch inputs
+* from 655 to 662 ns, just before the evaluation. The VCM ties conduct thousands of times less at
+* ss_cold than at ff_hot, so the current at which the decision flips is searched on a log scale,
+* and the offset there is the mean of the two last runs either side. One more run at 5 % more
+* current gives the local slope, and the timed runs sit 1 mV of offset either side of the flip.
+* Each run takes its prior decision in convert mode 20 mV from the flip point with TRIMP at 30,
+* before CAL rises at 450 ns.
 setplot const
 alter @vprep[pulse] = [ 0 0 170n 0.5n 0.5n 1u 2u ]
 alter @vpren[pulse] = [ 0 0 170n 0.5n 0.5n 1u 2u ]
 alter @vcal[pwl] = [ 0 0 450n 0 450.5n $&vhigh ]
 alter @vclk[pwl] = [ 0 0 387.5n 0 388n $&vhigh 418.75n $&vhigh 419.25n 0 662.5n 0 663n $&vhigh ]
-alter vdiffp dc = 0.01
-alter vdiffn dc = -0.01
-let lo = flip30 - 0.006
-let hi = flip30 + 0.006
+let above = (flip30 + 0.02)/2
+let below = -(flip30 + 0.02)/2
+alter vdiffp dc = $&above
+alter vdiffn dc = $&below
+let lo = log10(flip30) - 7
+let hi = log10(flip30) - 3
+let offset_lo = 0
+let offset_hi = 0
 let count = 0
-while count < 8
+while count < 14
   setplot const
   let mid = (lo + hi)/2
-  let vth1 = $shift1 - mid
-  let vth2 = $shift2 - mid
-  let vth3 = $shift3 - mid
-  let vth4 = $shift4 - mid
-  alter @m.xdut.xinp1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth1
-  alter @m.xdut.xinp2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth2
-  alter @m.xdut.xinp3.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth3
-  alter @m.xdut.xinp4.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth4
+  let cur = 10^mid
+  alter @ioff[pwl] = [ 0 0 450n 0 450.5n $&cur ]
   tran 1n 725n
+  let window = (time gt 655n)*(time lt 662n)
+  let probe = mean((v(xdut.inp) - v(xdut.inn))*window)/mean(window)
   let last = length(time) - 1
   let outp = v(cmpp_out)[last]
   let outn = v(cmpn_out)[last]
+  set probe = "$&probe"
   set outp = "$&outp"
   set outn = "$&outn"
   setplot const
@@ -256,26 +258,34 @@ while count < 8
   end
   if up = 1
     let hi = mid
+    let offset_hi = $probe
   else
     let lo = mid
+    let offset_lo = $probe
   end
   destroy all
   let count = count + 1
 end
 setplot const
-let flipcal = (lo + hi)/2
+let flipcur = 10^((lo + hi)/2)
+let flipcal = (offset_lo + offset_hi)/2
+let cur = 1.05*flipcur
+alter @ioff[pwl] = [ 0 0 450n 0 450.5n $&cur ]
+tran 1n 662n
+let window = (time gt 655n)*(time lt 662n)
+let probe = mean((v(xdut.inp) - v(xdut.inn))*window)/mean(window)
+set probe = "$&probe"
+destroy all
+setplot const
+let slope = ($probe - flipcal)/(0.05*flipcur)
 
 alter @vclk[pwl] = [ 0 0 387.5n 0 388n $&vhigh 418.75n $&vhigh 419.25n 0 662.5n 0 663n $&vhigh 693.75n $&vhigh 694.25n 0 ]
-let vth1 = $shift1 - flipcal - 0.001
-let vth2 = $shift2 - flipcal - 0.001
-let vth3 = $shift3 - flipcal - 0.001
-let vth4 = $shift4 - flipcal - 0.001
-alter @m.xdut.xinp1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth1
-alter @m.xdut.xinp2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth2
-alter @m.xdut.xinp3.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth3
-alter @m.xdut.xinp4.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth4
-alter vdiffp dc = -0.01
-alter vdiffn dc = 0.01
+let cur = flipcur + 0.001/slope
+alter @ioff[pwl] = [ 0 0 450n 0 450.5n $&cur ]
+let above = (flip30 - 0.02)/2
+let below = -(flip30 - 0.02)/2
+alter vdiffp dc = $&above
+alter vdiffn dc = $&below
 tran 1n 697n
 meas tran clk_cal_heavy when v(clkc)=$&vmid rise=2
 meas tran out_cal_heavy when v(cmpp_out)=$&vmid rise=1 td=662n
@@ -302,16 +312,12 @@ set dsag_heavy = "$&dsag_heavy"
 destroy all
 
 setplot const
-let vth1 = $shift1 - flipcal + 0.001
-let vth2 = $shift2 - flipcal + 0.001
-let vth3 = $shift3 - flipcal + 0.001
-let vth4 = $shift4 - flipcal + 0.001
-alter @m.xdut.xinp1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth1
-alter @m.xdut.xinp2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth2
-alter @m.xdut.xinp3.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth3
-alter @m.xdut.xinp4.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&vth4
-alter vdiffp dc = 0.01
-alter vdiffn dc = -0.01
+let cur = flipcur - 0.001/slope
+alter @ioff[pwl] = [ 0 0 450n 0 450.5n $&cur ]
+let above = (flip30 + 0.02)/2
+let below = -(flip30 + 0.02)/2
+alter vdiffp dc = $&above
+alter vdiffn dc = $&below
 tran 1n 697n
 meas tran clk_cal_light when v(clkc)=$&vmid rise=2
 meas tran out_cal_light when v(cmpn_out)=$&vmid rise=1 td=662n
@@ -350,10 +356,7 @@ alter @vcal[pwl] = [ 0 0 1u 0 ]
 alter @vclk[pwl] = [ 0 0 12.5n 0 13n $&vhigh 43.75n $&vhigh 44.25n 0 137.5n 0 138n $&vhigh 168.75n $&vhigh 169.25n 0 300n 0 300.5n $&vhigh ]
 alter @vprep[pulse] = [ 0.0025 0 170n 0.5n 0.5n 1u 2u ]
 alter @vpren[pulse] = [ -0.0025 0 170n 0.5n 0.5n 1u 2u ]
-alter @m.xdut.xinp1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift1
-alter @m.xdut.xinp2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift2
-alter @m.xdut.xinp3.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift3
-alter @m.xdut.xinp4.msky130_fd_pr__nfet_01v8_lvt[delvto] = $shift4
+alter @ioff[pwl] = [ 0 0 1u 0 ]
 foreach pass 0 1
   setplot const
   let cm = 0.5
@@ -444,7 +447,7 @@ let flipmidmv = 1000*flipmid
 let flipsagmv = 1000*flipsag
 let flipshift = abs(flipsagmv - flipmidmv)
 echo "flip_p30_mv = $&flip30mv"
-echo "cal_flip_vth_mv = $&flipcalmv"
+echo "cal_flip_offset_mv = $&flipcalmv"
 echo "plate_step_mv = $step"
 echo "plate_cm_mv = $&cm_mv"
 echo "t_decide_conv_heavy_ns = $t_conv_heavy"
