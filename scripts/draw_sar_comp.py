@@ -20,6 +20,7 @@ PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "me
 
 # RULES
 CONTACT = 0.17          # licon and mcon
+NAND_GAP = 0.36
 DIFF_END = 0.29         # outer source or drain, contacted
 DIFF_GAP = 0.30         # inner source or drain, contacted
 GATE_EXT = 0.13
@@ -122,7 +123,7 @@ class Drawing:
         self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
 
     def mos(self, x, y, kind, w, l, strips, gates, lvt=False, gate_side=None, contact_y=None,
-            shift=None, contacts=True, spans=None):
+            shift=None, contacts=True, spans=None, gap=DIFF_GAP):
         """A row of fingers on one diffusion from (x, y), lower left.
 
         strips lists the source or drain nets (one more than gates), gates the gate nets. Runs of one
@@ -132,7 +133,7 @@ class Drawing:
         count = len(gates)
         assert len(strips) == count + 1
         gate_side = gate_side or ["top"] * count
-        length = 2 * DIFF_END + count * l + (count - 1) * DIFF_GAP
+        length = 2 * DIFF_END + count * l + (count - 1) * gap
         self.box("diff", x, y, x + length, y + w)
         implant = "nsdm" if kind == "n" else "psdm"
         self.box(implant, x - IMPLANT, y - IMPLANT, x + length + IMPLANT, y + w + IMPLANT)
@@ -141,9 +142,9 @@ class Drawing:
         if kind == "p":
             self.box("nwell", x - 0.2, y - 0.2, x + length + 0.2, y + w + 0.2)
 
-        gate_left = [x + DIFF_END + index * (l + DIFF_GAP) for index in range(count)]
+        gate_left = [x + DIFF_END + index * (l + gap) for index in range(count)]
         strip_x = [x + DIFF_END - 0.145]
-        strip_x += [left + l + DIFF_GAP / 2 for left in gate_left[:-1]]
+        strip_x += [left + l + gap / 2 for left in gate_left[:-1]]
         strip_x += [gate_left[-1] + l + 0.145]
         pins = {"strips": [], "gates": []}
         for index, (net, sx) in enumerate(zip(strips, strip_x)):
@@ -308,23 +309,28 @@ def inverter(d, x, row, wn, wp, flip=False):
 
 
 def nand3(d, x, row, third_to_vdd):
-    """Three-input NAND of the output latch; the third gate is the clear input or tied high."""
-    d.mos(x, row.nbot, "n", 0.64, 0.15, ["out", None, None, "VSS"], ["a", "b", "c"],
-          contact_y=[row.cy, row.cy2, row.cy])
-    d.mos(x, row.pbot, "p", 0.64, 0.15, ["out", "VDD", "out", "VDD"], ["a", "b", "c"],
-          gate_side=["bottom"] * 3, contact_y=[row.cy, row.cy2, row.cy])
+    """Three-input NAND of the output latch; the third gate is the clear input or tied high.
+
+    The inner gaps are widened to 0.36 um, so that the three gate contacts fit in one row."""
+    gates = ["a", "b", "c"]
+    n = d.mos(x, row.nbot, "n", 0.64, 0.15, ["out", None, None, "VSS"], gates, contact_y=row.cy,
+              gap=NAND_GAP)
+    p = d.mos(x, row.pbot, "p", 0.64, 0.15, ["out", "VDD", "out", "VDD"], gates,
+              gate_side=["bottom"] * 3, contact_y=row.cy, gap=NAND_GAP)
+    strip = [sx for _, sx, _, _ in p["strips"]]
+    pads = {net: (gx, gy) for net, gx, gy in p["gates"]}
     pmid = row.pbot + 0.32
-    d.vwire("met1", x + 1.485, row.base + 0.17, row.nbot + 0.1, STRIP)
-    d.vwire("met1", x + 0.59, row.pbot + 0.54, row.ntap + 0.17, STRIP)
-    d.vwire("met1", x + 1.485, row.pbot + 0.54, row.ntap + 0.17, STRIP)
+    d.vwire("met1", strip[3], row.base + 0.17, row.nbot + 0.1, STRIP)
+    d.vwire("met1", strip[1], row.pbot + 0.54, row.ntap + 0.17, STRIP)
+    d.vwire("met1", strip[3], row.pbot + 0.54, row.ntap + 0.17, STRIP)
     if third_to_vdd:
-        d.box("met1", x + 1.355, row.cy - 0.16, x + 1.615, row.pbot + 0.1)
+        d.box("met1", strip[3] - 0.13, row.cy - 0.16, strip[3] + 0.13, row.pbot + 0.1)
     d.box("met1", x - 0.06, row.nbot + 0.05, x + 0.08, row.pbot + 0.59)
-    d.via1(x + 0.145, pmid)
-    d.via1(x + 1.04, pmid)
-    d.hwire("met2", x + 0.145, x + 1.04, pmid, 0.2)
-    return {"a": (x + 0.365, row.cy), "b": (x + 0.815, row.cy2), "c": (x + 1.265, row.cy),
-            "out": (x + 0.145, pmid), "out_far": (x + 1.04, pmid)}
+    d.via1(strip[0], pmid)
+    d.via1(strip[2], pmid)
+    d.hwire("met2", strip[0], strip[2], pmid, 0.2)
+    return {"a": pads["a"], "b": pads["b"], "c": pads["c"], "out": (strip[0], pmid),
+            "out_far": (strip[2], pmid), "vdd": strip[3]}
 
 
 # FLOORPLAN
@@ -338,7 +344,7 @@ DP_Y = 18.83                           # dp track
 TRIM_BAR = 19.0                        # poly bar of the trim unit gates
 TRIM_TRACK = 18.4
 D1 = Row(14.6, 0.64)
-D2 = Row(24.8, 0.64, stagger=True)
+D2 = Row(24.8, 0.64)
 INNER = -3.6                           # inner end of the trim array
 RAIL_END = -20.0
 VSS_TRUNK, VDD_TRUNK = -19.0, -19.8
@@ -346,7 +352,8 @@ CLKC_TRUNK = -3.5
 # Each bit is drawn as fingers of one width, so that dp carries little gate wiring: bit 0 is one
 # unit (0.42 um), bit 1 one finger of two units, bits 2 to 4 one, two and four fingers of four.
 TRIM_BITS = [(1, 0.42), (1, 0.84), (1, 1.68), (2, 1.68), (4, 1.68)]
-LATCH_X = -5.0
+LATCH_X = -5.2
+CMPP_Y, CMPN_Y = D2.ntap + 0.85, D2.ntap + 1.55     # output latch crossings
 
 
 def draw_half(d, labels):
@@ -435,7 +442,8 @@ def draw_half(d, labels):
         length = 0.28 + 0.9 * fingers
         left = right - length
         pins = d.mos(left, TRIM_Y, "n", width, 0.6, ["ctp%d" % bit] * (fingers + 1), ["dp"] * fingers,
-                     lvt=True, gate_side=["bottom"] * fingers, contact_y=TRIM_BAR, contacts=False)
+                     lvt=True, gate_side=["bottom"] * fingers, contact_y=TRIM_BAR, contacts=False,
+                     spans=[(TRIM_Y, TRIM_Y + 0.42)] * (fingers + 1))
         for net, x, y1, y2 in pins["strips"]:
             d.vwire("met1", x, TRIM_TRACK, y1 + 0.1, STRIP)
             d.via1(x, TRIM_TRACK)
@@ -572,23 +580,24 @@ def draw_centre(d):
     d.label("met1", 0.0, vdd, "VDD")
     for sign in (-1, 1):
         d.hwire("met1", sign * -RAIL_END, sign * -(VDD_TRUNK - 0.2), vdd, 0.29)
-    out, cross = -(LATCH_X + 0.145), -(LATCH_X + 0.815)
-    d.box("met1", LATCH_X + 1.355, D2.cy - 0.16, LATCH_X + 1.615, D2.pbot + 0.1)
+    out, cross = -(LATCH_X + 0.145), -(LATCH_X + 0.29 + 0.15 + NAND_GAP + 0.075)
+    tie = LATCH_X + 0.29 + 2 * (0.15 + NAND_GAP) + 0.15 + 0.145
+    d.box("met1", tie - 0.13, D2.cy - 0.16, tie + 0.13, D2.pbot + 0.1)
     # CMPP crosses on met4 and CMPN on met3
     d.stack(-out, D2.pbot + 0.32, "met3")
-    d.vwire("met3", -out, D2.pbot + 0.32, 29.2, 0.3)
-    d.via3(-out, 29.2)
-    d.hwire("met4", -out, cross, 29.2, 0.3)
-    d.via3(cross, 29.2)
-    d.vwire("met3", cross, D2.cy2, 29.2, 0.3)
+    d.vwire("met3", -out, D2.pbot + 0.32, CMPP_Y, 0.3)
+    d.via3(-out, CMPP_Y)
+    d.hwire("met4", -out, cross, CMPP_Y, 0.3)
+    d.via3(cross, CMPP_Y)
+    d.vwire("met3", cross, D2.cy2, CMPP_Y, 0.3)
     d.via2(cross, D2.cy2)
-    d.label("met4", 0.0, 29.2, "CMPP")
+    d.label("met4", 0.0, CMPP_Y, "CMPP")
     d.via2(out, D2.pbot + 0.32)
-    d.vwire("met3", out, D2.pbot + 0.32, 29.9, 0.3)
-    d.hwire("met3", -cross, out, 29.9, 0.3)
-    d.vwire("met3", -cross, D2.cy2, 29.9, 0.3)
+    d.vwire("met3", out, D2.pbot + 0.32, CMPN_Y, 0.3)
+    d.hwire("met3", -cross, out, CMPN_Y, 0.3)
+    d.vwire("met3", -cross, D2.cy2, CMPN_Y, 0.3)
     d.via2(-cross, D2.cy2)
-    d.label("met3", 0.0, 29.9, "CMPN")
+    d.label("met3", 0.0, CMPN_Y, "CMPN")
 
     # CONTROL INVERTERS
     calb = inverter(d, -17.4, D2, 0.42, 0.42)
@@ -627,7 +636,8 @@ def draw_centre(d):
     # Clear
     d.via1(*clear["in"])
     d.label("met2", clear["in"][0], clear["in"][1], "CLR")
-    d.box("met1", clear["edge"] - 0.14, D2.cy - 0.145, -(LATCH_X + 1.265), D2.cy + 0.145)
+    d.box("met1", clear["edge"] - 0.14, D2.cy - 0.145, -(LATCH_X + 0.29 + 2 * (0.15 + NAND_GAP) + 0.075),
+          D2.cy + 0.145)
 
 
 def render(gds, png):
