@@ -1,5 +1,3 @@
-"""Draws the sar_comp layout with klayout.db and writes build/gds/sar_comp.gds."""
-
 import os
 import sys
 
