@@ -44,7 +44,7 @@ XLOAD_N CMPN 0 0 VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(VBOOST) v(VDDA) i(VSENSE_BOOST) i(VSENSE_SAMPLER) v(xboost.xbig.flying) v(xboost.xsmall.flying)
+save v(VBOOST) v(VDDA) i(VSENSE_BOOST) i(VSENSE_SAMPLER) v(xboost.xpump.flying)
 tran 0.2n 9u 0 2n
 
 * LEVEL AND RIPPLE OVER THE LAST LOADED FRAME
@@ -65,7 +65,7 @@ let settle_ns = 1e9*vecmax(outside_time)
 
 * HIGHEST LEVELS, UNLOADED TAIL INCLUDED
 let max_v = vecmax(v(VBOOST))
-let flying_max_v = max(vecmax(v(xboost.xbig.flying)), vecmax(v(xboost.xsmall.flying)))
+let flying_max_v = vecmax(v(xboost.xpump.flying))
 
 * POWER OVER THE LAST LOADED FRAME
 meas tran boost_charge integ i(VSENSE_BOOST) from=5.03u to=6.03u

@@ -4,94 +4,79 @@
 xclk1 CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
 xclk2 clk_b VSS VSS VDD VDD clk_a sky130_fd_sc_hd__inv_1
 
-* LEVEL DETECTORS
-* Each sense PMOS charges its node while CLK is high, and the flop reads the node at the
-* falling edge. The far detector is 2.5 times stronger, so it trips below the final one
-* at every corner and hands the last part of the lift to the small pump.
-xsense_final sense_final VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; final level VDD + 0.36 V at ff_hot, + 0.57 V at tt
-xreset_final sense_final clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the node while CLK is low
-xread_final_n read_final sense_final VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
-xread_final_p read_final sense_final VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
-xflop_final clk_b read_final VSS VSS VDD VDD low_final sky130_fd_sc_hd__dfxtp_1
-xsense_far sense_far VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2.5 times the final detector
-xreset_far sense_far clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the node while CLK is low
-xread_far_n read_far sense_far VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
-xread_far_p read_far sense_far VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar current
-xflop_far clk_b read_far VSS VSS VDD VDD low_far sky130_fd_sc_hd__dfxtp_1
+* START-UP TIMER
+* The node starts discharged with the supply and crosses the inverter threshold about
+* 200 ns after power-up, well after the 100 ns supply ramp.
+xtimer_r1 VDD timer_1 VSS sky130_fd_pr__res_high_po_0p35 l=90 ; 270 kOhm in all
+xtimer_r2 timer_1 timer_2 VSS sky130_fd_pr__res_high_po_0p35 l=90
+xtimer_r3 timer_2 timer VSS sky130_fd_pr__res_high_po_0p35 l=90
+xtimer_c timer VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, 220 ns with the resistor
+xtimer_inv1 timer VSS VSS VDD VDD early_b sky130_fd_sc_hd__inv_1
+xtimer_inv2 early_b VSS VSS VDD VDD lift sky130_fd_sc_hd__inv_1
+xtimer_inv3 lift VSS VSS VDD VDD lift_b sky130_fd_sc_hd__inv_1
 
-* PUMP ENABLES
-* A flop changes at the falling edge of CLK, while the gated phase is low, so a pump
-* phase is never cut short.
-xgate_small clk_a low_final VSS VSS VDD VDD phase_small_b sky130_fd_sc_hd__nand2_1
-xgate_big clk_a low_far VSS VSS VDD VDD phase_big_b sky130_fd_sc_hd__nand2_1
-xphase_small phase_small_b VSS VSS VDD VDD phase_small sky130_fd_sc_hd__inv_1
-xphase_big phase_big_b VSS VSS VDD VDD phase_big sky130_fd_sc_hd__inv_1
+* HOLD SWITCH
+* Ties VBOOST to VDD until the lift. Its gate is shifted to VBOOST, so it is fully off after.
+xhold_n1 hold_gate lift_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; overpowers the pull-up at ss_cold
+xhold_n2 hold_gate_b lift VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; overpowers the pull-up at ss_cold
+xhold_p1 hold_gate hold_gate_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses the fight
+xhold_p2 hold_gate_b hold_gate VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses the fight
+xhold VDD hold_gate VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; standard Vt, since an LVT device leaks 100 nA once off at ff_hot
 
-* SMALL PUMP
-* Keeps VBOOST at the final level against the sampler's gate charge.
-xsmall phase_small phase_small_b VDD VSS VBOOST sar_boost_pump_small
-
-* BIG PUMP
-* Lifts VBOOST from VDD at power-up and stops short of the final level.
-xbig phase_big phase_big_b VDD VSS VBOOST sar_boost_pump_big
-
-* CLAMP
-* Backstop only. The detectors regulate.
-xclamp VDD VDD VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so it wastes little at the regulated level
+* LIFT DRIVER
+* The gate of the lift device falls slowly, so the hold switch is off before the plate
+* moves, and the plate is then held hard on VDD as part of the reservoir.
+xlift_gate_p lift_gate lift VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlift_gate_n lift_gate lift VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow pull-down
+xlift_p lift_plate lift_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 ns with the lift capacitor, so it serves the sampling-edge dip
+xlift_n lift_plate lift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the plate down through the supply ramp
 
 * RESERVOIR
-* Tied to VDD, so VBOOST rises with the supply ramp and the pump lifts only the last 0.4 V.
-xreservoir1 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, with xreservoir2 holds the sampling-edge dip near 25 mV
-xreservoir2 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF
+* Both parts end on VDD in operation. The lift part starts on VSS, and moving it to VDD
+* lifts VBOOST by VDD times its share of the rail's capacitance.
+xreservoir1 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 ; 1.39 pF, 4 pF in all holds the sampling-edge dip near 20 mV at ff_hot
+xreservoir2 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 ; 1.39 pF
+xreservoir_lift VBOOST lift_plate sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1 ; 1.28 pF, lands the lift on the pump's loaded level
+
+* PUMP
+xpump clk_a VDD VSS VBOOST sar_boost_pump
 
 .ends sar_boost
 
-.subckt sar_boost_pump_big PHASE PHASE_B VDD VSS VBOOST
-
-* LEVEL SHIFTER
-* Its falling outputs lead and its rising outputs lag, so after the inverters below each
-* switch opens before the other one closes.
-xshift_n1 pre_b PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; overpowers the pull-up at ss_cold
-xshift_n2 transfer_b PHASE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; overpowers the pull-up at ss_cold
-xshift_p1 pre_b transfer_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses the fight
-xshift_p2 transfer_b pre_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses the fight
-xpre_n pre_off pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_p pre_off pre_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtransfer_n transfer_off transfer_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtransfer_p transfer_off transfer_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt sar_boost_pump PHASE VDD VSS VBOOST
 
 * BOTTOM PLATE DRIVER
-* Rises only once the transfer switch is closed, and slowly, so the flying node stays
-* near VBOOST instead of jumping to twice VDD.
-xbottom_n bottom transfer_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbottom_p bottom transfer_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 5 ns edge, so the flying node stays near VBOOST
+xdrive_n bottom_b PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_p bottom_b PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbottom_n bottom bottom_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3 ns edge
+xbottom_p bottom bottom_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3 ns edge
 
-* SWITCHES AND FLYING CAPACITOR
-xprecharge flying pre_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; refills the flying capacitor within 3 ns
-xtransfer flying transfer_off VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties the flying capacitor within 3 ns
-xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 290 fF, sized for the start-up lift
+* TRANSFER GATE
+* Low only while PHASE is high and the bottom plate is nearly up, so the flying node is
+* already lifted to VBOOST when it is connected and the rail does not dip.
+xtransfer_pa transfer_gate PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtransfer_pb transfer_gate bottom VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; strong, high threshold on the plate
+xtransfer_na transfer_gate bottom transfer_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, high threshold on the plate
+xtransfer_nb transfer_mid PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.ends sar_boost_pump_big
+* PRECHARGE GATE
+* Low only while PHASE is low and the bottom plate is nearly down.
+xprecharge_pa precharge_mid PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprecharge_pb precharge_gate_b bottom precharge_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, low threshold on the plate
+xprecharge_na precharge_gate_b PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprecharge_nb precharge_gate_b bottom VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; strong, low threshold on the plate
+xprecharge_n precharge_gate precharge_gate_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprecharge_p precharge_gate precharge_gate_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.subckt sar_boost_pump_small PHASE PHASE_B VDD VSS VBOOST
+* SWITCHES AND CAPACITORS
+* The switch gates swing only to VDD. Off, each switch then sees the lift, 0.33 to 0.43 V,
+* as its gate drive, so both are standard Vt and leak about 1 nA at ff_hot.
+* The flying node also carries about twice the flying capacitance to VSS, so a full VDD step
+* on the bottom plate lifts it by a third of VDD. The charge per cycle then falls to zero as
+* VBOOST approaches 1.33 VDD, which bounds VBOOST and the flying node without a clamp.
+xprecharge flying precharge_gate VDD flying sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; own n-well on the flying node, so no body effect at ss_cold
+xtransfer flying transfer_gate VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; 65 fF, 50 mV below the open-circuit level at the sampler's load
+xdivider flying VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 ; 125 fF, with the switches' junctions twice the flying capacitor
 
-* LEVEL SHIFTER
-xshift_n1 pre_b PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; overpowers the pull-up at ss_cold
-xshift_n2 transfer_b PHASE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; overpowers the pull-up at ss_cold
-xshift_p1 pre_b transfer_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses the fight
-xshift_p2 transfer_b pre_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses the fight
-xpre_n pre_off pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_p pre_off pre_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtransfer_n transfer_off transfer_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtransfer_p transfer_off transfer_b VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* BOTTOM PLATE DRIVER
-xbottom_n bottom transfer_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbottom_p bottom transfer_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5 ns edge, so the flying node stays near VBOOST
-
-* SWITCHES AND FLYING CAPACITOR
-xprecharge flying pre_off VDD VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; refills the flying capacitor within 3 ns
-xtransfer flying transfer_off VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties the flying capacitor within 3 ns
-xflying flying bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF, outruns the sampler and the detectors at ff_hot
-
-.ends sar_boost_pump_small
+.ends sar_boost_pump
