@@ -1,8 +1,7 @@
 .subckt sar_boost VDD VSS CLK VBOOST
 
-* CLOCK BUFFERS ON VDD
-xclk1 CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
-xclk2 clk_b VSS VSS VDD VDD clk_a sky130_fd_sc_hd__inv_1
+* CLOCK BUFFER ON VDD
+xclk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
 
 * START-UP TIMER
 * The node starts discharged with the supply and crosses the inverter threshold about
@@ -36,18 +35,21 @@ xlift_n lift_plate lift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 * lifts VBOOST by VDD times its share of the rail's capacitance.
 xreservoir1 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 ; 1.39 pF, 4 pF in all holds the sampling-edge dip near 20 mV at ff_hot
 xreservoir2 VBOOST VDD sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 ; 1.39 pF
-xreservoir_lift VBOOST lift_plate sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1 ; 1.28 pF, lands the lift on the pump's loaded level
+xreservoir_lift VBOOST lift_plate sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75 ; 1.25 pF, lands the lift on the pump's loaded level
 
 * PUMP
-xpump clk_a VDD VSS VBOOST sar_boost_pump
+xpump clk_b lift_plate VDD VSS VBOOST sar_boost_pump
 
 .ends sar_boost
 
-.subckt sar_boost_pump PHASE VDD VSS VBOOST
+.subckt sar_boost_pump PHASE ENABLE VDD VSS VBOOST
 
 * BOTTOM PLATE DRIVER
-xdrive_n bottom_b PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_p bottom_b PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The plate stays down until ENABLE is high, so the flying node is off the rail during the lift.
+xdrive_na bottom_b PHASE drive_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_nb drive_mid ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_pa bottom_b PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_pb bottom_b ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbottom_n bottom bottom_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3 ns edge
 xbottom_p bottom bottom_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3 ns edge
 
