@@ -4,8 +4,9 @@
 xclk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
 
 * START-UP TIMER
-* The node starts discharged with the supply and crosses the inverter threshold about
-* 200 ns after power-up, well after the 100 ns supply ramp.
+* The node starts discharged with the supply and crosses the inverter threshold 170 to
+* 330 ns after power-up, after the 100 ns supply ramp. A supply that ramps much slower
+* gets a smaller lift, and the pump then finishes it within a few microseconds.
 xtimer_r1 VDD timer_1 VSS sky130_fd_pr__res_high_po_0p35 l=90 ; 270 kOhm in all
 xtimer_r2 timer_1 timer_2 VSS sky130_fd_pr__res_high_po_0p35 l=90
 xtimer_r3 timer_2 timer VSS sky130_fd_pr__res_high_po_0p35 l=90
