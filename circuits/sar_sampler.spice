@@ -30,19 +30,19 @@ xmgd_p dummy_p sample_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * Every switch is two fingers around one plate-side diffusion, so each finger carries
 * half of that strip. The dummies sit on the input side, off the plate, and take back
 * the main devices' channel charge.
-xmmnp1 INP gate_n TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; tau at ss_cold
-xmmnp2 INP gate_n TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; tau at ss_cold
-xmmpp1 INP gate_p TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.29 ps=8.58 ; tau at high levels, ss_cold
-xmmpp2 INP gate_p TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.29 ps=8.58 ; tau at high levels, ss_cold
-xmdnp INP gate_p INP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes back the main NMOS charge
-xmdpp INP dummy_p INP VDD sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.35 ad=3.016 as=3.016 pd=21.38 ps=21.38 ; main PMOS charge, 1.3 times for its later window
+xmmnp1 INP gate_n TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.35 ad=0.638 as=0.319 pd=4.98 ps=2.49 ; tau at ss_cold, 1 ns to spare
+xmmnp2 INP gate_n TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.35 ad=0.638 as=0.319 pd=4.98 ps=2.49 ; tau at ss_cold, 1 ns to spare
+xmmpp1 INP gate_p TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=0.638 pd=9.38 ps=4.69 ; tau at high levels, ss_cold
+xmmpp2 INP gate_p TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=0.638 pd=9.38 ps=4.69 ; tau at high levels, ss_cold
+xmdnp INP gate_p INP VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; takes back the main NMOS charge
+xmdpp INP dummy_p INP VDD sky130_fd_pr__pfet_01v8_lvt w=11.44 l=0.35 ad=3.318 as=3.318 pd=23.46 ps=23.46 ; main PMOS charge, 1.3 times for its later window
 
 * N SIDE SWITCH
-xmmnn1 INN gate_n TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; tau at ss_cold
-xmmnn2 INN gate_n TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; tau at ss_cold
-xmmpn1 INN gate_p TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.29 ps=8.58 ; tau at high levels, ss_cold
-xmmpn2 INN gate_p TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.29 ps=8.58 ; tau at high levels, ss_cold
-xmdnn INN gate_p INN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes back the main NMOS charge
-xmdpn INN dummy_p INN VDD sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.35 ad=3.016 as=3.016 pd=21.38 ps=21.38 ; main PMOS charge, 1.3 times for its later window
+xmmnn1 INN gate_n TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.35 ad=0.638 as=0.319 pd=4.98 ps=2.49 ; tau at ss_cold, 1 ns to spare
+xmmnn2 INN gate_n TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.35 ad=0.638 as=0.319 pd=4.98 ps=2.49 ; tau at ss_cold, 1 ns to spare
+xmmpn1 INN gate_p TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=0.638 pd=9.38 ps=4.69 ; tau at high levels, ss_cold
+xmmpn2 INN gate_p TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=0.638 pd=9.38 ps=4.69 ; tau at high levels, ss_cold
+xmdnn INN gate_p INN VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; takes back the main NMOS charge
+xmdpn INN dummy_p INN VDD sky130_fd_pr__pfet_01v8_lvt w=11.44 l=0.35 ad=3.318 as=3.318 pd=23.46 ps=23.46 ; main PMOS charge, 1.3 times for its later window
 
 .ends sar_sampler

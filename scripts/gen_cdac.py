@@ -7,17 +7,17 @@ OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "sar_cdac
 # Kit nominal for sky130_fd_pr__cap_mim_m3_1: 2 fF/um2 on the drawn size plus 0.15 um.
 MIM_AREA_CAP = 2.0e-15
 MIM_EDGE_BIAS = 0.15
-UNIT_SIDE = 5.8
+UNIT_SIDE = 5.3
 
 # TOP-PLATE STRAY PER SIDE
-# Small-signal figures on a held plate are 7 fF for the sampler (sampler_hold, worst corner)
+# Small-signal figures on a held plate are 5 fF for the sampler (sampler_hold, worst corner)
 # and 58.5 fF for the extracted comparator (comp_cap at tt). Over a full-scale swing their
 # junctions add several fF more, and the stray does not scale with the MIM corners, so it weighs
 # most at ff_hot, where the MIM capacitance is low. The dummy is sized from the stray that
 # dac_gain implies, centred between ss_cold and ff_hot (74.7 and 104.2 fF at the MIM's nominal
-# density), and the unit is grown until the spread between them stays near 0.2 LSB.
+# density). The unit is as large as sampler_tau allows with 1 ns to spare.
 WIRE_ESTIMATE = 15e-15
-PLATE_STRAY = 89.5e-15
+PLATE_STRAY = 88e-15
 
 # smallest MIM worth drawing as a dummy
 DUMMY_FLOOR = 10e-15
@@ -33,16 +33,16 @@ PLATE_ROUTE = 2.0e-15
 DRIVER_LENGTH = 0.15
 PULL_UP_LENGTH = 0.35
 DRIVERS = {
-    16: (1.4, 0.7, 6.9, 3.45),
-    8: (1.2, 0.6, 4.1, 2.1),
-    4: (0.6, 0.42, 2.1, 1.05),
-    2: (0.42, 0.42, 1.05, 0.7),
+    16: (1.2, 0.6, 5.8, 2.9),
+    8: (1.0, 0.5, 3.45, 1.75),
+    4: (0.5, 0.42, 1.75, 0.9),
+    2: (0.42, 0.42, 0.9, 0.6),
     1: (0.42, 0.42, 0.42, 0.42),
 }
 FIRST_REASON = {
-    16: "drives 6.9 um pull-up",
-    8: "drives 4.1 um pull-up",
-    4: "drives 2.1 um pull-up",
+    16: "drives 5.8 um pull-up",
+    8: "drives 3.45 um pull-up",
+    4: "drives 1.75 um pull-up",
     2: "minimum width",
     1: "minimum width",
 }
