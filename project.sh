@@ -14,8 +14,8 @@ if [ ${#missing[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends "${missing[@]}"
 fi
 
-# The simulator, the logic compiler and the sign-off command come with the machine.
-for tool in ngspice verilator signoff; do
+# The simulator, the logic compiler, the layout tools and the sign-off command come with the machine.
+for tool in ngspice verilator klayout magic netgen signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
 

@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while building the converter, with its cause and the fix
-taken. Figures come from schematic simulations (no layout exists yet) and name the
-bench and corner that gave them.
+taken. Figures come from schematic simulations unless the extracted comparator is
+named, and name the bench and corner that gave them.
 
 Sampler
 -------
@@ -129,6 +129,63 @@ Input pair at the offset floor was too slow
 LVT PMOS below 0.35 um has no model
    A pfet_01v8_lvt drawn at 0.15 um stops ngspice with "could not find a valid
    modelname". The VCM divider's top switch is drawn at 0.35 um.
+
+Trim row on the integration node
+   The first drawing put the 31 trim units of a side in one 32 um row with a met2
+   track on dp, 13 fF of wiring, and at ss_cold the trim range fell to 23 mV and the
+   decision time rose to 24.3 ns (extracted). One poly bar contacted beside the
+   largest bit, with each bit drawn as fingers of one width, brings dp to 4.6 fF.
+
+Square wire ends shorted a node
+   Square-ended met1 wires shorted xp to xp_b at the buffer link, which LVS found.
+   Square ends are used on met3 and met4 only.
+
+Mirrored half without its trunk
+   Mirroring the drawn half copied a CLKC link to a side with no trunk, so the right
+   reset gates floated (LVS). The CLKC trunk is drawn in both halves.
+
+Calibration decisions named internal devices
+   comp_decide's calibration mode set a threshold shift on the input fingers by
+   instance name, which the flat extracted netlist does not have. A current between
+   the latch inputs, switched on with CAL, now acts through the VCM ties as the
+   offset, and is searched on a log scale because the ties conduct thousands of times
+   less at ss_cold than at ff_hot.
+
+Boosted rail
+------------
+
+Pump drivers loaded the rail
+   A level shifter on VBOOST that switched the pump at 16 MHz charged 15 to 20 fF of
+   switch gates every cycle, several times the sampler's 114 fC a frame, and the
+   loaded lift fell to 0.21 V at tt. The pump's switch gates now swing only to VDD,
+   with standard-Vt switches that leak about 1 nA when off.
+
+Detector-regulated pump never settled
+   The first rail had two pumps gated by clocked level detectors and a clamp. The big
+   pump stopped at its detector, the small one lifted the rest too slowly, and the
+   sampling-edge dip fired the big pump again, so VBOOST took about 6 us to settle
+   and rippled 57 to 103 mV (boost_check). It was replaced by a timed lift of part of
+   the reservoir from VSS to VDD, 170 to 330 ns after power-up, and one pump whose
+   charge per cycle falls to zero near 1.33 VDD, which bounds VBOOST and the flying
+   node without a clamp (settle 224 to 531 ns, ripple 19 to 25 mV).
+
+Transfer switch closed before the plate rose
+   With the flying node still at VDD the transfer switch took charge from the rail, a
+   31 mV dip every cycle. Skewed gates now close the transfer switch only once the
+   bottom plate is nearly up, and the precharge switch only once it is nearly down.
+
+Pump dead at ss_cold
+   Long standard-Vt PMOS devices barely conducted at 1.1 V and 0 C, and the precharge
+   switch lost drive to body effect from its well on VBOOST. These devices are LVT,
+   and the precharge switch has its own n-well on the flying node.
+
+Leakage at ff_hot
+   An LVT hold switch and 0.15 um pump switches pulled the unloaded level from 1.76 to
+   about 1.69 V at ff_hot. They are standard-Vt, the pump switches at 0.35 um.
+
+Sampling-edge dip outside the settle window
+   With 3 pF the 82 fC dip at each sampling edge left VBOOST outside its 20 mV window
+   at ff_hot (settle 1533 ns). The reservoir is 4 pF.
 
 Logic and co-simulation
 -----------------------
