@@ -36,9 +36,9 @@ xinn1 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595
 xinn2 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
 xinn3 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
 xinn4 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xcasp dp VDD yp VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small drain on the integration node
-xcasn dn VDD yn VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small drain on the integration node
-xtail tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV drop at ss_cold
+xcasp dp VDD yp VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56 $ pulls yp down sooner after the clock edge, 0.3 ns at ss_cold
+xcasn dn VDD yn VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56 $ pulls yn down sooner after the clock edge, 0.3 ns at ss_cold
+xtail tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 13 mV drop at ss_cold, 0.6 ns faster extracted decision than 2 um
 xlnp xp xn dp VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold shortens integration at ss_cold
 xlnn xn xp dn VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold shortens integration at ss_cold
 xlpp xp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ regenerates from 1.1 V, light output load

@@ -404,7 +404,10 @@ def draw_half(d, labels):
     d.vwire("met3", -2.2, 10.4, 19.36, 0.3)
 
     # LATCH NMOS
-    d.mos(-2.345, TRIM_Y, "n", 0.6, 0.15, ["yp", "dp"], ["VDD"], contact_y=20.17)
+    # The cascode has dp on both outer strips, so that yp keeps its trunk via in the middle.
+    d.mos(-2.795, TRIM_Y, "n", 0.6, 0.15, ["dp", "yp", "dp"], ["VDD", "VDD"], contact_y=20.17)
+    d.box("met1", -2.78, DP_Y - 0.15, -2.52, TRIM_Y + 0.1)
+    d.via1(-2.65, DP_Y)
     d.mos(-1.30, TRIM_Y, "n", 0.5, 0.35, ["dp", "xp"], ["xn"], lvt=True, contact_y=20.17)
     d.via1(-2.2, 19.36)
     d.via2(-2.2, 19.36)
@@ -493,11 +496,13 @@ def draw_half(d, labels):
 def draw_centre(d):
     # TAIL
     d.tap(-3.28, 3.28, PAIR_LOW - 3.0, "p")
-    d.mos(-0.59, 4.3, "n", 1.0, 0.15, ["VSS", "tail", "VSS"], ["CLKC", "CLKC"], gate_side=["bottom"] * 2)
-    for x in (-0.445, 0.445):
+    d.mos(-1.04, 4.3, "n", 1.0, 0.15, ["tail", "VSS", "tail", "VSS", "tail"], ["CLKC"] * 4,
+          gate_side=["bottom"] * 4)
+    for x in (-0.45, 0.45):
         d.vwire("met1", x, PAIR_LOW - 2.83, 4.4, STRIP)
-    d.box("met1", -0.13, 5.2, 0.13, 5.85)
-    d.box("met1", -0.78, 5.55, 0.78, 5.85)
+    for x in (-0.895, 0.0, 0.895):
+        d.box("met1", x - 0.13, 5.2, x + 0.13, 5.85)
+    d.box("met1", -1.025, 5.55, 1.025, 5.85)
     d.via1(0.0, 3.93)
     d.hwire("met2", CLKC_TRUNK, -CLKC_TRUNK, 3.93, 0.2)
     d.label("met3", CLKC_TRUNK, 5.0, "CLKC")
