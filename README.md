@@ -38,25 +38,47 @@ TEST, TRIM_LOAD |                                       |    CAL_DONE, TRIM_WORD
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole
-`signoff run signoff/sar.toml` of this tree at the corners tt (1.2 V, 27 C), ss_cold
-(1.1 V, 0 C, slow process, high R and C) and ff_hot (1.3 V, 70 C, fast process, low R
-and C). Mismatch samples use the sign-off command's fixed seeds.
+The comparator is drawn (below) and every bench of the converter simulates its
+extracted netlist. The sampler, boost, DAC and VCM divider are schematics. The corners
+are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, slow process, high R and C) and ff_hot
+(1.3 V, 70 C, fast process, low R and C), and mismatch samples use the sign-off
+command's fixed seeds. Rows with samples come from the sign-off run of `.ci/run`
+named below the table. The others come from `signoff sim signoff/sar.toml BENCH
+--corner tt,ss_cold,ff_hot` runs of the same tree.
 
 | Row | Limit | Result | Bench and runs |
 |---|---|---|---|
-| convert_typical | 1 LSB | 1 LSB | adc_step, tt, no mismatch |
-| convert | 1 LSB | 1 LSB in every sample | adc_step, 3 samples at each corner |
-| offset_calibrated | within 6 mV | -2.10 to +1.98 mV | comp_offset, 20 samples at each corner |
-| offset_calibrated_stretch | within 3 mV | met (same runs) | comp_offset |
-| offset_raw (reported) | | sigma 2.31 to 2.35 mV a corner, -4.78 to +6.37 mV | comp_offset, zero trim |
-| cal_time | 1 us | 0.724 us at most | comp_offset |
-| trim_margin | 1 code | 28 codes at least | comp_offset |
-| droop | 0.25 LSB | 0.040 LSB | droop, ff_hot |
-| power (analog and reference) | 25 uW | 6.58 uW | adc_step, tt |
-| sampler_tau (own row) | 20 ns | 18.96 ns | sampler_tau, ss_cold |
+| convert_typical | 1 LSB | @CONVERT_TYPICAL@ | adc_step, tt, no mismatch |
+| convert | 1 LSB | @CONVERT@ | adc_step, 3 samples at each corner |
+| offset_calibrated | within 6 mV | @OFFSET_CAL@ | comp_offset, 20 samples at each corner |
+| offset_calibrated_stretch | within 3 mV | @OFFSET_STRETCH@ | comp_offset |
+| offset_raw (reported) | | @OFFSET_RAW@ | comp_offset, zero trim |
+| cal_time | 1 us | @CAL_TIME@ | comp_offset |
+| trim_margin | 1 code | @TRIM_MARGIN@ | comp_offset |
+| droop | 0.25 LSB | 0.0029 LSB | droop, ff_hot |
+| droop_low_supply (own) | 0.25 LSB | 0.0042 LSB | droop, ff_hot at 1.1 V |
+| power (analog and reference) | 25 uW | 6.08 uW | adc_step, tt |
+| sampler_tau (own) | 20 ns | 17.9 ns at ss_cold (6.0 tt, 8.7 ff_hot) | sampler_tau |
+| dac_gain (own) | within 0.15 LSB | +0.03, +0.12, -0.12 LSB (tt, ss_cold, ff_hot) | dac_gain |
+| comparator_noise (own, .noise estimate) | 0.4 mV rms | 0.22 to 0.30 mV | comp_noise |
+| boost_startup, low supply (own) | 620 ns | 224, 329, 531 ns; 194 ns at ff_hot and 1.1 V | boost_check |
+| boost_ripple (own) | 50 mV | 19.4, 19.5, 25.3 mV | boost_check |
+| boost_lift (own) | 0.3 V | 0.339 V at least | boost_check |
+| boost_level_max, boost_flying_max (own) | 1.75 V, 1.95 V | 1.726 V, 1.744 V | boost_check, ff_hot |
+| decision_time (sar_comp, own) | 20 ns | 7.6, 19.8, 3.3 ns | comp_drawn, extracted |
 | sndr, model_agreement | 33 dB, 1 LSB | not built yet | |
 | logic rows, logic_power | | not built yet | |
+
+The comparator's decision at ss_cold is met with only 0.2 ns to spare. The logic
+allows 25 ns, and the calibration-mode decision (22.0 ns) and trim range (27.7 mV
+against a 30 mV plan budget) are listed. The DAC's full-scale gain keeps about
+0.03 LSB of margin at ss_cold and ff_hot, where the stray that does not follow the
+MIM corners weighs most.
+
+![Layout of sar_comp](doc/sar_comp_layout.png)
+
+The comparator's layout is drawn by `make layout` (scripts/draw_sar_comp.py) and the
+picture by `make picture`. It holds 137 devices in 1160 um2.
 
 The rows that are not built yet, and the plan budgets that are missed, are listed with
 their reasons in `signoff/pending`. The failures met on the way are in
@@ -77,6 +99,22 @@ SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges ev
 of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which CI prints.
+
+## Bench CPU time
+
+CPU seconds of one ngspice run, from single `signoff sim` runs of this tree on one
+core. The sign-off run repeats comp_offset 60 times and adc_step 10 times, so those two
+set the length of CI.
+
+| Bench | CPU time a run | Runs in sign-off |
+|---|---|---|
+| comp_offset | 91 s at tt, 110 to 127 s at ss_cold and ff_hot | 60 |
+| adc_step | 96 s at tt | 10, and 1 for the planted DAC fault |
+| sampler_tau | 105 to 115 s | 3 |
+| droop | 45 s | 2 |
+| boost_check | 25 s | 4 |
+| comp_noise, dac_gain | 4 s, 10 s | 3 each |
+| comp_drawn (sar_comp) | 15 s | 3 |
 
 ## Layout of the repository
 
