@@ -140,25 +140,27 @@ below are from the schematic unless the extracted comparator is named.
      - The top-plate stray, about 150 fF a side, exceeded 1 Cu (82.8 fF), so no
        dummy fitted and the DAC ran 2.5 to 3 % short. The convert rows held at
        exactly their 1 LSB limit.
-     - Boosted sampler (7 fF on a plate), input pair of 7.7 um2 (55 fF), unit
-       grown to 5.3 um (119 fF a Cu) and a dummy sized from the full-scale stray.
-       Full-scale gain error +0.02, +0.11 and -0.12 LSB at tt, ss_cold and
-       ff_hot.
+     - Boosted sampler (5 fF on a plate), input pair of 7.7 um2 (59 fF with the
+       extracted comparator), unit grown to 5.3 um (119 fF a Cu) and a dummy
+       sized from the full-scale stray. Full-scale gain error +0.03, +0.12 and
+       -0.12 LSB at tt, ss_cold and ff_hot, so about 0.03 LSB of margin is left
+       at the corners, where the stray that does not follow the MIM weighs most.
      - Own row dac_gain at every corner; convert with three samples a corner.
    * - F2
      - serious
      - The sampler PMOS gate sat 0.1 V above a 1.0 V plate in hold at 1.1 V, and
        droop reached 6.8 LSB at ff, 70 C and 1.1 V.
      - Gate drivers on VBOOST, so the PMOS gates rise about 0.4 V above VDD in
-       hold. Droop 0.13 LSB at ff, 70 C and 1.1 V.
+       hold. Droop 0.0042 LSB at ff, 70 C and 1.1 V.
      - Own row droop_low_supply.
    * - F3
      - serious
      - The sign-off run took 23 minutes on 8 cores, 142 of its 153 CPU-minutes in
        comp_offset.
      - Bisection flip-point search (12 decisions a search, 2.91 us simulated)
-       and the default tolerance in adc_step. The boost's pump doubles the cost
-       of both converter decks, and comp_offset stays above 40 s a run (listed).
+       and the default tolerance in adc_step. The boost's pump costs about half
+       of each converter deck, and comp_offset (91 to 127 s) and adc_step (96 s)
+       stay above their 40 s and 90 s targets (listed).
      - CI time of each landing; bench CPU times in the README.
    * - F4
      - minor
@@ -170,7 +172,8 @@ below are from the schematic unless the extracted comparator is named.
      - VCM sagged 11 to 27 mV during calibration decisions, and no run showed
        what the sag costs in offset.
      - comp_decide prints the flip-point shift between the sagged common mode and
-       0.5 V, 0.31 mV at ff_hot against 0.5 mV allowed, with 2 pF on VCM.
+       0.5 V, 0.20 mV at ff_hot and 0.30 mV at ss_cold on the extracted
+       comparator against 0.5 mV allowed, with 2 pF on VCM.
      - comp_decide at ff_hot; offset_calibrated.
    * - F6
      - minor
@@ -200,9 +203,9 @@ below are from the schematic unless the extracted comparator is named.
      - serious
      - The 1 kOhm source takes 2.8 ns of the time constant and does not scale, so
        a sampler that grows with the unit runs out of sampler_tau.
-     - NMOS gates rise to VBOOST in tracking, so the switches shrank to 2 um NMOS
-       and 4 um PMOS a side. sampler_tau is 12.4 ns at ss_cold with the 5.3 um
-       unit.
+     - NMOS gates rise to VBOOST in tracking, so the switches shrank to 2.2 um NMOS
+       and 4.4 um PMOS fingers a side. sampler_tau is 17.9 ns at ss_cold with
+       the 5.3 um unit, 2.1 ns under the row. A 5.8 um unit gave 22.9 ns.
      - sampler_tau; dac_gain.
    * - V4
      - serious
@@ -210,7 +213,8 @@ below are from the schematic unless the extracted comparator is named.
        take 34 to 40 minutes on 8 cores.
      - Bisection search. Tightening the tolerance only around decisions was
        tried and does not work in ngspice, which keeps the tolerance a transient
-       starts with. The 40 s target is missed (listed with its best figure).
+       starts with. The 40 s target is missed with the extracted comparator
+       (91 s at tt, listed with its best figure).
      - CI time of each landing.
    * - V5
      - minor

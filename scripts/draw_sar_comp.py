@@ -81,22 +81,23 @@ class Drawing:
 
     def mcon_column(self, x, y1, y2):
         """mcons along an li column from y1 to y2, with the met1 cover."""
-        count = max(1, int((y2 - y1 + 0.19 + 1e-6) // 0.36))
-        span = count * 0.36 - 0.19
-        start = snap((y1 + y2) / 2 - span / 2)
-        for index in range(count):
-            self.box("mcon", x - 0.085, start + index * 0.36, x + 0.085, start + index * 0.36 + CONTACT)
+        start, span = self.contact_run("mcon", x, y1, y2, 0.36)
         return start - 0.06, start + span + 0.06
 
     def licon_column(self, x, y1, y2):
         """licons on diffusion or tap from y1 to y2 (the diffusion edges); returns the li extent."""
-        inner1, inner2 = y1 + 0.06, y2 - 0.06
-        count = max(1, int((inner2 - inner1 + 0.17 + 1e-6) // 0.34))
-        span = count * 0.34 - 0.17
-        start = snap((inner1 + inner2) / 2 - span / 2)
-        for index in range(count):
-            self.box("licon", x - 0.085, start + index * 0.34, x + 0.085, start + index * 0.34 + CONTACT)
+        start, span = self.contact_run("licon", x, y1 + 0.06, y2 - 0.06, 0.34)
         return start - 0.08, start + span + 0.08
+
+    def contact_run(self, layer, x, y1, y2, pitch):
+        """Contacts at pitch, centred between y1 and y2; returns the first one's bottom and the run's length."""
+        spacing = pitch - CONTACT
+        count = max(1, int((y2 - y1 + spacing + 1e-6) // pitch))
+        span = count * pitch - spacing
+        start = snap((y1 + y2) / 2 - span / 2)
+        for index in range(count):
+            self.box(layer, x - 0.085, start + index * pitch, x + 0.085, start + index * pitch + CONTACT)
+        return start, span
 
     def contact_stack(self, x, y1, y2, span=None):
         """Diffusion column to met1: licons, li, mcons, met1 strip of STRIP width.
