@@ -94,8 +94,9 @@ measurement tests, the logic's co-simulation library) and run the project:
 ./project.sh test       # the measurement tests and every sign-off configuration (what CI runs)
 ```
 
-The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator, the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row
+The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator,
+KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row
 of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which CI prints.
@@ -116,6 +117,9 @@ set the length of CI.
 | comp_noise, dac_gain | 4 s, 10 s | 3 each |
 | comp_drawn (sar_comp) | 15 s | 3 |
 
+`make crossings` and `make yield` run the recorded cases outside CI (doc/crossings.rst,
+doc/yield.rst).
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -123,7 +127,7 @@ set the length of CI.
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level sar_adc |
 | rtl/ | sar_logic (sequencer, calibration search, SAR register) and its co-simulation view |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | waveform measurements run after the decks, and the DAC netlist generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | waveform measurements run after the decks, the DAC netlist generator, the comparator's layout script and the records of the crossings and the yield |
+| signoff/ | the sign-off configurations (converter and drawn comparator), the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, planted faults (tests/faults), inputs (tests/cases) |
-| doc/ | design review, design notes, datasheet |
+| doc/ | design review, design notes, the crossings and yield records, the layout picture |
