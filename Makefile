@@ -55,12 +55,13 @@ YIELD_JOBS ?= 2
 crossings: cosim layout
 	-signoff run -j 2 $(CROSSINGS)
 	$(PYTHON) scripts/records.py crossings build/signoff/crossings/spec/values.csv \
-	    "signoff run $(CROSSINGS)" > doc/crossings.rst
+	    "signoff run $(CROSSINGS)" "$$(git rev-parse --short HEAD)" > doc/crossings.rst
 
 yield: cosim layout
 	-signoff sim -j $(YIELD_JOBS) $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES) --out build/signoff/yield
 	$(PYTHON) scripts/records.py yield build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
-	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" > doc/yield.rst
+	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" \
+	    "$$(git rev-parse --short HEAD)" > doc/yield.rst
 
 # TESTS
 unit:

@@ -59,11 +59,12 @@ def number(value):
     return "not measured" if value is None else f"{value:.4g}"
 
 
-def crossings_record(rows, command):
+def crossings_record(rows, command, commit):
     """The crossings record in rst, one line a row and place, in the order of the values file."""
     lines = [(row["row"], row["where"], number(row["value"]), row["unit"], row["netlist"]) for row in rows]
     out = ["Crossings of the ranges", "=======================", "",
-           "Made outside CI by this command, from its values file:", "", "::", "", f"   {command}", ""]
+           f"Made outside CI at commit {commit} by this command, from its values file:", "", "::", "",
+           f"   {command}", ""]
     out += table(("Row", "Where", "Value", "Unit", "Netlist"), lines)
     return "\n".join(out) + "\n"
 
@@ -104,7 +105,7 @@ def yield_figures(rows, samples):
     }
 
 
-def yield_record(rows, samples, command):
+def yield_record(rows, samples, command, commit):
     result = yield_figures(rows, samples)
     lines = [
         ("Samples run", result["samples"]),
@@ -117,19 +118,20 @@ def yield_record(rows, samples, command):
         ("Longest calibration time (us)", number(result["longest_cal_time_us"])),
     ]
     out = ["Calibration yield at ss_cold", "============================", "",
-           "Fixed-seed mismatch samples of the comp_offset bench on the schematic, made outside CI",
+           f"Fixed-seed mismatch samples of the comp_offset bench, made outside CI at commit {commit}",
            "by this command:", "", "::", "", f"   {command}", ""]
     out += table(("Figure", "Result"), lines)
     return "\n".join(out) + "\n"
 
 
 def main(arguments):
-    """records.py crossings VALUES COMMAND, or records.py yield VALUES SAMPLES COMMAND."""
+    """records.py crossings VALUES COMMAND COMMIT, or records.py yield VALUES SAMPLES COMMAND COMMIT."""
     try:
-        if len(arguments) == 4 and arguments[1] == "crossings":
-            sys.stdout.write(crossings_record(read_values(arguments[2]), arguments[3]))
-        elif len(arguments) == 5 and arguments[1] == "yield":
-            sys.stdout.write(yield_record(read_values(arguments[2]), int(arguments[3]), arguments[4]))
+        if len(arguments) == 5 and arguments[1] == "crossings":
+            sys.stdout.write(crossings_record(read_values(arguments[2]), arguments[3], arguments[4]))
+        elif len(arguments) == 6 and arguments[1] == "yield":
+            sys.stdout.write(yield_record(read_values(arguments[2]), int(arguments[3]), arguments[4],
+                                          arguments[5]))
         else:
             print(main.__doc__, file=sys.stderr)
             return 2

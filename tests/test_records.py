@@ -28,7 +28,8 @@ def yield_rows(samples):
 def test_crossings_table_keeps_rows_and_places(tmp_path):
     rows = records.read_values(values(tmp_path, "sampler_tau,tt_rc_high,18.25,ns,schematic\n"
                                                 "convert_common_mode,tt cm=0.45,1.0,LSB,schematic\n"))
-    text = records.crossings_record(rows, "make crossings")
+    text = records.crossings_record(rows, "make crossings", "abc1234")
+    assert "at commit abc1234" in text
     lines = text.splitlines()
     assert "   make crossings" in lines
     assert any(line.split()[:3] == ["sampler_tau", "tt_rc_high", "18.25"] for line in lines)
@@ -40,7 +41,7 @@ def test_crossings_table_keeps_rows_and_places(tmp_path):
 def test_unmeasured_value_is_printed_plainly(tmp_path):
     rows = records.read_values(values(tmp_path, "sampler_tau,ss_rc_low,,ns,schematic\n"))
     assert rows[0]["value"] is None
-    assert "not measured" in records.crossings_record(rows, "make crossings")
+    assert "not measured" in records.crossings_record(rows, "make crossings", "abc1234")
 
 
 def test_yield_counts_against_both_limits():
@@ -106,12 +107,12 @@ def test_wrong_header_and_missing_file_fail(tmp_path):
         records.read_values(path)
     with pytest.raises(RecordError, match="cannot read"):
         records.read_values(tmp_path / "absent.csv")
-    assert records.main(["records.py", "crossings", str(tmp_path / "absent.csv"), "make crossings"]) == 1
+    assert records.main(["records.py", "crossings", str(tmp_path / "absent.csv"), "make crossings", "abc1234"]) == 1
 
 
 def test_main_writes_the_yield_record(tmp_path, capsys):
     path = values(tmp_path, yield_rows([(1.0, 0.70, 28), (-2.5, 0.72, 26), (4.0, 0.71, 25)]))
-    assert records.main(["records.py", "yield", str(path), "3", "make yield"]) == 0
+    assert records.main(["records.py", "yield", str(path), "3", "make yield", "abc1234"]) == 0
     out = capsys.readouterr().out
     assert "Calibrated within 6 mV" in out and "Calibrated within 3 mV" in out
     line = next(line for line in out.splitlines() if line.startswith("Calibrated within 3 mV"))
