@@ -151,6 +151,13 @@ Calibration decisions named internal devices
    offset, and is searched on a log scale because the ties conduct thousands of times
    less at ss_cold than at ff_hot.
 
+Low input common mode at ss_cold
+   At the crossings, adc_step at a 0.45 V input common mode and ss_cold read five of
+   six code centres one code off, exactly at the convert limit. In that run cmp_p
+   settled 25.0 and 26.2 ns after the comparator clock in two decisions, against
+   9.8 ns at most at 0.55 V, so the pair's lower current at the low common mode
+   pushes decisions past the logic's capture. It is not mended yet and is listed.
+
 Boosted rail
 ------------
 
@@ -230,7 +237,15 @@ Tolerance cannot change inside one transient
    keeps reltol=1e-4 throughout.
 
 Boosted rail in the converter decks
-   The boost's pump switches every clock cycle, and in comp_offset it costs about
-   half of the run: 105 CPU seconds at tt with sar_boost, 55 s with VBOOST from an
-   ideal source (a diagnostic run only, never a bench).
+   The first rail's pumps switched every clock cycle, and in comp_offset they cost
+   about half of the run: 105 CPU seconds at tt with sar_boost, 55 s with VBOOST from
+   an ideal source (a diagnostic run only, never a bench). The rebuilt rail brings
+   comp_offset to 91 s at tt.
+
+Sampler too slow for a larger unit
+   Growing the DAC unit to 5.8 um for more gain margin put sampler_tau at 22.9 ns at
+   ss_cold on the rebuilt rail, whose lift there is 0.34 V. The unit is 5.3 um, and
+   the switch fingers grew from 2 to 2.2 um (NMOS) and 4 to 4.4 um (PMOS), which gives
+   17.9 ns. The plate-side diffusion had carried the full area and the input side the
+   half, the reverse of the fingering, and was swapped at the same time.
 

@@ -223,3 +223,62 @@ below are from the schematic unless the extracted comparator is named.
      - 2 pF on VCM with half the divider resistance, and the divider switched off
        once calibration is done, so conversion draws no divider current.
      - comp_decide at ff_hot; vcm_check (off_current_na); offset_calibrated.
+
+The rebuilt boosted rail, the wider sampler, the 5.3 um DAC unit and the switched
+VCM divider were then reviewed by a reviewer who saw only the specification and the
+changed plan, working by hand and with small simulations of their own (cases B1 to
+B6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - serious
+     - If the DAC moved one plate only, the comparator's common mode would drift
+       about 0.48 V during a conversion, away from the 0.5 V at which the trim
+       is found.
+     - None needed. Each trial moves one half down on one plate and the other
+       half up on the other, so the common mode stays at the sampled input's.
+     - convert at every corner; the crossings at 0.45 and 0.55 V.
+   * - B2
+     - serious
+     - VBOOST is lifted once, at power-up. With VDD up and CLK stopped it leaks
+       back to VDD within 0.4 ms at ff and 70 C, a reset does not lift it again,
+       and the sampler then tracks with a 160 ns time constant at ss_cold.
+     - Not fixed yet. CLK must run whenever VDD is up. Re-arming the lift at
+       reset is the planned fix (listed in signoff/pending).
+     - None yet.
+   * - B3
+     - minor
+     - The start-up timer fires before a slow supply ramp ends, and without CLK
+       during the ramp VBOOST ends near 1.30 V.
+     - Not fixed yet (listed). The pump finishes the lift once CLK runs.
+     - None yet; only the 100 ns ramp is simulated.
+   * - B4
+     - minor
+     - The NMOS-only VCM ties pass 0.5 V through about 300 kOhm at ss and 0 C.
+     - None needed at 0.5 V. The calibration at ss_cold holds offset_calibrated
+       and cal_time, and the higher tie voltage the reviewer assumed belongs to
+       B1's case, which does not arise.
+     - comp_offset at ss_cold.
+   * - B5
+     - minor
+     - VCM floats on 2 pF after calibration and drifts toward 0 V at 7 to
+       13 mV/ms at ff and 70 C, so a short reset after a long sleep calibrates
+       against an unsettled VCM.
+     - The divider closes at reset assertion, so a reset held low for 1 us
+       settles it. Not yet covered by a bench (listed).
+     - None yet.
+   * - B6
+     - minor
+     - The MIM corners are independent of the transistor corners, so the DAC
+       gain error could reach -0.31 and +0.2 LSB.
+     - The crossings run both pairings: -0.12 to +0.11 LSB, within the 0.15 LSB
+       own row.
+     - dac_gain at the crossings (doc/crossings.rst).
