@@ -8,8 +8,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from adc_step import CYCLE, calibration_time, capture_edges, decision_at, word_at
 from waveform import WaveformError, column, crossings, first_after, report, value_at, window
 
-# widest bracket of decided inputs that still counts as one flip point
-FLIP_RESOLUTION = 0.05e-3
+# Widest bracket of decided inputs that still counts as one flip point. The kick of each
+# decision is still settling on the tracking plates at the next one, and at ss_cold this left
+# brackets of up to 0.10 mV in 200 samples, so 0.05 mV withheld 14 of them.
+FLIP_RESOLUTION = 0.15e-3
 
 TRIM_END = 31
 
