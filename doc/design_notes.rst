@@ -236,6 +236,14 @@ Tolerance cannot change inside one transient
    1e-3 or 1e-4, so ngspice keeps the tolerance that the run started with. The deck
    keeps reltol=1e-4 throughout.
 
+Flip-point bracket at ss_cold
+   In the 200-sample yield at ss_cold, 14 samples gave no value because the last
+   bracket of a flip-point search spanned 0.056 to 0.101 mV against the 0.05 mV that
+   comp_offset then accepted. Each decision's kick is still settling on the tracking
+   plates at the next decision, so the bracket cannot close further. The acceptance
+   is now 0.15 mV, which bounds the flip point to 0.075 mV against the 3 mV stretch
+   row.
+
 Boosted rail in the converter decks
    The first rail's pumps switched every clock cycle, and in comp_offset they cost
    about half of the run: 105 CPU seconds at tt with sar_boost, 55 s with VBOOST from
