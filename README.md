@@ -42,21 +42,22 @@ The comparator is drawn (below) and every bench of the converter simulates its
 extracted netlist. The sampler, boost, DAC and VCM divider are schematics. The corners
 are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, slow process, high R and C) and ff_hot
 (1.3 V, 70 C, fast process, low R and C), and mismatch samples use the sign-off
-command's fixed seeds. Rows with samples come from the sign-off run of `.ci/run`
-named below the table. The others come from `signoff sim signoff/sar.toml BENCH
---corner tt,ss_cold,ff_hot` runs of the same tree.
+command's fixed seeds. Every figure in the table comes from the sign-off run of `.ci/run` on
+a clean clone of commit dc72dbe (927 s on 8 cores, 105 CPU-minutes, against the 15
+minutes the plan aims for), except decision_time, which comes from `signoff run
+signoff/sar_comp.toml` runs of the same comparator.
 
 | Row | Limit | Result | Bench and runs |
 |---|---|---|---|
-| convert_typical | 1 LSB | @CONVERT_TYPICAL@ | adc_step, tt, no mismatch |
-| convert | 1 LSB | @CONVERT@ | adc_step, 3 samples at each corner |
-| offset_calibrated | within 6 mV | @OFFSET_CAL@ | comp_offset, 20 samples at each corner |
-| offset_calibrated_stretch | within 3 mV | @OFFSET_STRETCH@ | comp_offset |
-| offset_raw (reported) | | @OFFSET_RAW@ | comp_offset, zero trim |
-| cal_time | 1 us | @CAL_TIME@ | comp_offset |
-| trim_margin | 1 code | @TRIM_MARGIN@ | comp_offset |
-| droop | 0.25 LSB | 0.0029 LSB | droop, ff_hot |
-| droop_low_supply (own) | 0.25 LSB | 0.0042 LSB | droop, ff_hot at 1.1 V |
+| convert_typical | 1 LSB | 0 LSB | adc_step, tt, no mismatch |
+| convert | 1 LSB | 0 LSB in every sample | adc_step, 3 samples at each corner |
+| offset_calibrated | within 6 mV | -2.13 to +2.05 mV | comp_offset, 20 samples at each corner |
+| offset_calibrated_stretch | within 3 mV | met (same runs) | comp_offset |
+| offset_raw (reported) | | sigma 2.26 to 2.32 mV a corner | comp_offset, zero trim |
+| cal_time | 1 us | 0.724 us at most | comp_offset |
+| trim_margin | 1 code | 28 codes at least | comp_offset |
+| droop | 0.25 LSB | 0.0030 LSB | droop, ff_hot |
+| droop_low_supply (own) | 0.25 LSB | 0.0043 LSB | droop, ff_hot at 1.1 V |
 | power (analog and reference) | 25 uW | 6.08 uW | adc_step, tt |
 | sampler_tau (own) | 20 ns | 17.9 ns at ss_cold (6.0 tt, 8.7 ff_hot) | sampler_tau |
 | dac_gain (own) | within 0.15 LSB | +0.03, +0.12, -0.12 LSB (tt, ss_cold, ff_hot) | dac_gain |
