@@ -9,8 +9,8 @@ the same input pair and trim units) and the first boosted rail, by this command:
 
    signoff sim -j 3 signoff/sar.toml comp_offset --corner ss_cold --samples 200 --out build/signoff/yield
 
-The sign-off command withheld every row, because 14 samples gave no value, so
-`scripts/records.py` had no values file to read. The figures below were read from the
+The sign-off command withheld every row, because 14 samples gave no value, so the
+values file held no row for `scripts/records.py` to read. The figures below were read from the
 200 post logs of that run (build/signoff/yield/spec/comp_offset/\*/post.log).
 
 =======================================  ===========

@@ -44,8 +44,8 @@ are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, slow process, high R and C) and ff_ho
 (1.3 V, 70 C, fast process, low R and C), and mismatch samples use the sign-off
 command's fixed seeds. Every figure in the table comes from the sign-off run of `.ci/run` on
 a clean clone of commit dc72dbe (927 s on 8 cores, 105 CPU-minutes, against the 15
-minutes the plan aims for), except decision_time, which comes from `signoff run
-signoff/sar_comp.toml` runs of the same comparator.
+minutes the plan aims for). decision_time comes from the same run's
+`signoff run signoff/sar_comp.toml`.
 
 | Row | Limit | Result | Bench and runs |
 |---|---|---|---|
@@ -104,8 +104,10 @@ which CI prints.
 
 ## Bench CPU time
 
-CPU seconds of one ngspice run, from single `signoff sim` runs of this tree on one
-core. The sign-off run repeats comp_offset 60 times and adc_step 10 times, so those two
+CPU seconds of one ngspice run, from single `signoff sim` runs on one core made while
+the blocks were merged, at earlier commits than the CI run (comp_offset at ss_cold and
+ff_hot with the schematic comparator and the first rail). The CI run itself took 105
+CPU-minutes in all. The sign-off run repeats comp_offset 60 times and adc_step 10 times, so those two
 set the length of CI.
 
 | Bench | CPU time a run | Runs in sign-off |
@@ -119,7 +121,9 @@ set the length of CI.
 | comp_drawn (sar_comp) | 15 s | 3 |
 
 `make crossings` and `make yield` run the recorded cases outside CI (doc/crossings.rst,
-doc/yield.rst).
+doc/yield.rst). The crossings ran with the comparator's layout key, and the one deck read
+back (adc_step at ss_cold, 0.45 V) holds the extracted comparator. The record's Netlist
+column repeats the sign-off command's own label, which says schematic there.
 
 ## Layout of the repository
 
