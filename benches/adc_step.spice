@@ -43,7 +43,7 @@ set num_threads=1
 * inside the code-centre margin. comp_offset keeps reltol=1e-4 for its flip points.
 
 save v(RST_SRC) v(INP_SRC) v(INN_SRC) v(VREF_SRC) v(VDDA) v(POWER)
-+ v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc) v(xadc.sample)
++ v(xadc.xcontrol.clk_in) v(xadc.xcontrol.cmpp_in) v(xadc.clkc) v(xadc.sample)
 + v(CODE_VALUE) v(VALID_LEVEL) v(CAL_DONE_LEVEL) v(TRIM_VALUE)
 tran 0.25n 8u 0 10n
 
@@ -58,12 +58,12 @@ print power_analog_uw
 
 * waveforms for the conversion measurement
 linearize v(RST_SRC) v(INP_SRC) v(INN_SRC) v(VREF_SRC) v(VDDA)
-+ v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc) v(xadc.sample)
++ v(xadc.xcontrol.clk_in) v(xadc.xcontrol.cmpp_in) v(xadc.clkc) v(xadc.sample)
 + v(CODE_VALUE) v(VALID_LEVEL) v(CAL_DONE_LEVEL) v(TRIM_VALUE)
 set wr_singlescale
 set wr_vecnames
 wrdata adc_step.dat v(RST_SRC) v(INP_SRC) v(INN_SRC) v(VREF_SRC) v(VDDA)
-+ v(xadc.clk_in) v(xadc.cmpp_in) v(xadc.clkc) v(xadc.sample)
++ v(xadc.xcontrol.clk_in) v(xadc.xcontrol.cmpp_in) v(xadc.clkc) v(xadc.sample)
 + v(CODE_VALUE) v(VALID_LEVEL) v(CAL_DONE_LEVEL) v(TRIM_VALUE)
 .endc
 

@@ -104,11 +104,11 @@ def measure(waveforms):
     release, done, cal_time = calibration_time(
         time, column(waveforms, "v(RST_SRC)"), column(waveforms, "v(CAL_DONE_LEVEL)"), vdd)
 
-    edges = capture_edges(time, column(waveforms, "v(xadc.clk_in)"),
+    edges = capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
                           column(waveforms, "v(xadc.clkc)"), vdd, release)
     if not edges:
         raise WaveformError("the comparator is never clocked")
-    decisions = column(waveforms, "v(xadc.cmpp_in)")
+    decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
     invalid = sum(1 for edge in edges if decision_at(time, decisions, edge, vdd) is None)
 
     trim = word_at(time, column(waveforms, "v(TRIM_VALUE)"), done + CYCLE / 2)

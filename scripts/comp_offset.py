@@ -23,12 +23,12 @@ def evaluations(waveforms, start, vdd):
     the next capture edge, None where cmp_p sat between logic levels there.
     """
     time = column(waveforms, "time")
-    comp_clock = column(waveforms, "v(xadc.clkc)")
-    top_positive = column(waveforms, "v(xadc.topp)")
-    top_negative = column(waveforms, "v(xadc.topn)")
-    decisions = column(waveforms, "v(xadc.cmpp_in)")
+    comp_clock = column(waveforms, "v(CLKC)")
+    top_positive = column(waveforms, "v(TOPP)")
+    top_negative = column(waveforms, "v(TOPN)")
+    decisions = column(waveforms, "v(xcontrol.cmpp_in)")
 
-    edges = capture_edges(time, column(waveforms, "v(xadc.clk_in)"), comp_clock, vdd, start)
+    edges = capture_edges(time, column(waveforms, "v(xcontrol.clk_in)"), comp_clock, vdd, start)
     found = []
     for instant in crossings(time, comp_clock, vdd / 2, "rise"):
         if instant < start:
@@ -65,7 +65,7 @@ def flip_point(decided):
 def vcm_sag(waveforms, instants):
     """Largest drop of VCM from its value at a comparator clock edge over the following half cycle."""
     time = column(waveforms, "time")
-    common_mode = column(waveforms, "v(xadc.vcm)")
+    common_mode = column(waveforms, "v(VCM)")
     worst = 0.0
     for instant in instants:
         start = value_at(time, common_mode, instant)

@@ -9,6 +9,10 @@ LSB = 2 * VREF / 64
 FIRST_EDGE = 30.5e-9
 RESET_RELEASE = 620e-9
 
+# clock, comparator clock and decision probes of each deck
+ADC_PROBES = ("v(xadc.xcontrol.clk_in)", "v(xadc.clkc)", "v(xadc.xcontrol.cmpp_in)")
+OFFSET_PROBES = ("v(xcontrol.clk_in)", "v(CLKC)", "v(xcontrol.cmpp_in)")
+
 
 def edge(index):
     """Time of rising clock edge number index."""
@@ -70,15 +74,16 @@ class Run:
         changes = [(edge(index - 1) + CYCLE / 2 + 3e-9, level) for index, level in self.decisions.items()]
         return levels(self.time, changes, 0.0)
 
-    def common(self, trim_word):
+    def common(self, trim_word, probes):
+        clock, comp_clock, decision = probes
         done = edge(self.cal_done_edge) + 0.5e-9
         return {
             "time": self.time,
             "v(RST_SRC)": levels(self.time, [(RESET_RELEASE, VDD)], 0.0),
             "v(VDDA)": [VDD] * len(self.time),
-            "v(xadc.clk_in)": self.clock(),
-            "v(xadc.clkc)": self.comp_clock(),
-            "v(xadc.cmpp_in)": self.comparator(),
+            clock: self.clock(),
+            comp_clock: self.comp_clock(),
+            decision: self.comparator(),
             "v(CAL_DONE_LEVEL)": levels(self.time, [(done, 1.0)], 0.0),
             "v(TRIM_VALUE)": levels(self.time, [(done, float(trim_word))], 0.0),
         }
@@ -111,7 +116,7 @@ def conversion_run(frames, trim_word=35, invalid_at=None, input_changes_in_track
     if invalid_at is not None:
         run.decisions[invalid_at(run)] = VDD / 2
 
-    waveforms = run.common(trim_word)
+    waveforms = run.common(trim_word, ADC_PROBES)
     waveforms.update({
         "v(INP_SRC)": levels(run.time, positive, 0.5),
         "v(INN_SRC)": levels(run.time, negative, 0.5),
@@ -124,21 +129,23 @@ def conversion_run(frames, trim_word=35, invalid_at=None, input_changes_in_track
 
 
 def offset_run(calibrated_flip, raw_flip, trim_word=35, cal_signs=None, sag=0.0, invert=False,
-               ratio=0.5, decisions=12):
+               ratio=0.5, decisions=(10, 11)):
     """comp_offset waveforms: two bisection searches of an ideal comparator with the given flip points.
 
-    Each search starts from zero and moves the input by 24 mV against the first decision, then by
-    ratio times the previous step; with invert the comparator decides the wrong way round.
+    Each search starts from zero and moves the input against the first decision by 12 mV (calibrated)
+    or 24 mV (zero trim), then by ratio times the previous step; with invert the comparator decides
+    the wrong way round.
     """
-    run = Run(2.91e-6)
+    run = Run(2.725e-6)
     run.calibrate(cal_signs or [VDD, VDD, 0.0, VDD, 0.0, VDD])
 
-    load_rise, load_fall = 2.130e-6, 2.170e-6
+    load_rise, load_fall = 2.005e-6, 2.045e-6
     differential = []
-    for first, flip in ((run.first_frame_edge, calibrated_flip),
-                        (run.first_frame_edge + 12, raw_flip)):
-        level, step = 0.0, 24e-3
-        for index in range(first, first + decisions):
+    searches = ((run.first_frame_edge, calibrated_flip, 12e-3, decisions[0]),
+                (run.first_frame_edge + decisions[0], raw_flip, 24e-3, decisions[1]))
+    for first, flip, step, count in searches:
+        level = 0.0
+        for index in range(first, first + count):
             above = (level > flip) != invert
             run.clocked_cycles.append(index)
             run.decisions[index + 1] = VDD * above
@@ -153,15 +160,15 @@ def offset_run(calibrated_flip, raw_flip, trim_word=35, cal_signs=None, sag=0.0,
             if start < instant < start + 10e-9:
                 vcm[position] = 0.5 - sag
 
-    waveforms = run.common(trim_word)
+    waveforms = run.common(trim_word, OFFSET_PROBES)
     load_edge = edge(first_edge_after(load_rise)) + 0.5e-9
     waveforms["v(TRIM_VALUE)"] = levels(run.time, [(edge(run.cal_done_edge) + 0.5e-9, float(trim_word)),
                                                    (load_edge, 0.0)], 0.0)
     top = levels(run.time, differential, 0.0)
     waveforms.update({
         "v(LOAD_SRC)": levels(run.time, [(load_rise, VDD), (load_fall, 0.0)], 0.0),
-        "v(xadc.topp)": [0.5 + level / 2 for level in top],
-        "v(xadc.topn)": [0.5 - level / 2 for level in top],
-        "v(xadc.vcm)": vcm,
+        "v(TOPP)": [0.5 + level / 2 for level in top],
+        "v(TOPN)": [0.5 - level / 2 for level in top],
+        "v(VCM)": vcm,
     })
     return waveforms

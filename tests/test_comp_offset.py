@@ -92,7 +92,7 @@ def test_search_with_a_slow_step_decay_fails():
 
 def test_short_search_fails():
     with pytest.raises(WaveformError, match="not settled"):
-        comp_offset.measure(offset_run(1e-3, 5e-3, decisions=8))
+        comp_offset.measure(offset_run(1e-3, 5e-3, decisions=(8, 8)))
 
 
 def test_missing_trim_load_fails():
@@ -111,7 +111,7 @@ def test_trim_word_left_after_the_load_fails():
 
 def test_missing_column_fails():
     waveforms = offset_run(1e-3, 5e-3)
-    del waveforms["v(xadc.topn)"]
+    del waveforms["v(TOPN)"]
     with pytest.raises(WaveformError, match="no column"):
         comp_offset.measure(waveforms)
 
