@@ -250,6 +250,27 @@ Boosted rail in the converter decks
    an ideal source (a diagnostic run only, never a bench). The rebuilt rail brings
    comp_offset to 91 s at tt.
 
+Servo gate pulses paced the offset bench
+   The flip-point servo's gate, a pulse source with four corners every cycle, ran
+   from the first cycle, and every corner is a breakpoint. From power-up to the
+   first search it only cost time points, and moving its start to the first search
+   took one comp_offset run at tt from 43 to 32 CPU seconds with the same figures
+   (0.225 mV calibrated and 0.183 mV raw flip point, nominal sample).
+
+Whole converter in the offset bench
+   comp_offset simulated the whole converter, although the logic keeps the sampler
+   tracking and the DAC at mid through calibration and test mode. The bench now runs
+   the comparator, the common mode, the DAC with its controls on their mid levels and
+   the logic with the comparator's drivers, and drives the plates through the 1 kOhm
+   source alone. The logic's view was split for this into sar_control, which holds
+   those drivers, and the conversion drivers in sar_adc. At tt the nominal flip
+   points moved by 0.013 mV (0.212 to 0.225 mV calibrated, 0.193 to 0.183 mV raw) and
+   one run fell from 69 to 43 CPU seconds. The searches were shortened at the same
+   time, to 10 decisions from 12 mV and 11 decisions from 24 mV, with the same
+   0.047 mV final bracket. Note that the mismatch draws follow the netlist's device
+   order, so sample n of the new bench is another mismatch set than sample n of the
+   old one.
+
 Sampler too slow for a larger unit
    Growing the DAC unit to 5.8 um for more gain margin put sampler_tau at 22.9 ns at
    ss_cold on the rebuilt rail, whose lift there is 0.34 V. The unit is 5.3 um, and
