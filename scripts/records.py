@@ -64,7 +64,7 @@ def crossings_record(rows, command, commit):
     lines = [(row["row"], row["where"], number(row["value"]), row["unit"], row["netlist"]) for row in rows]
     out = ["Crossings of the ranges", "=======================", "",
            f"Made outside CI at commit {commit} by this command, from its values file:", "", "::", "",
-           f"   {command}", ""]
+           f"   {command}", "", "This page is written by scripts/records.py.", ""]
     out += table(("Row", "Where", "Value", "Unit", "Netlist"), lines)
     return "\n".join(out) + "\n"
 
@@ -119,7 +119,10 @@ def yield_record(rows, samples, command, commit):
     ]
     out = ["Calibration yield at ss_cold", "============================", "",
            f"Fixed-seed mismatch samples of the comp_offset bench, made outside CI at commit {commit}",
-           "by this command:", "", "::", "", f"   {command}", ""]
+           "by this command:", "", "::", "", f"   {command}", "",
+           "Each sample simulates the comparator's extracted layout with the schematic DAC and VCM",
+           "divider, although the sign-off command labels its rows as schematic. This page is written",
+           "by scripts/records.py.", ""]
     out += table(("Figure", "Result"), lines)
     return "\n".join(out) + "\n"
 
