@@ -28,7 +28,8 @@ RINP INP_SRC INP 1k
 RINN INN_SRC INN 1k
 
 * BLOCKS
-XBOOST VDDA_BOOST 0 CLK VBOOST sar_boost
+* Reset is released with the supply, so the lift runs on its timer from power-up.
+XBOOST VDDA_BOOST 0 CLK HIGH VBOOST sar_boost
 XSAMPLER VDDA 0 VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 XDAC VREF VDDA 0 TOPP TOPN
 + HIGH HIGH HIGH HIGH HIGH LOW LOW LOW LOW LOW

@@ -37,7 +37,8 @@ XBUF_NB NB_SRC 0 0 VDDD VDDD NB sky130_fd_sc_hd__buf_4
 XBUF_LOW 0 0 0 VDDD VDDD LOW sky130_fd_sc_hd__buf_2
 
 * BLOCKS
-XBOOST VDDA 0 CLK VBOOST sar_boost
+* reset released from power-up
+XBOOST VDDA 0 CLK VDDD VBOOST sar_boost
 XSAMPLER VDDA 0 VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 XDAC VREF VDDA 0 TOPP TOPN PA PA PA PA PA PB PB PB PB PB NA NA NA NA NA NB NB NB NB NB sar_cdac
 XCOMP VDDA 0 TOPP TOPN VCM LOW LOW LOW

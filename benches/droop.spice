@@ -33,7 +33,8 @@ XBUF_HIGH VDDD 0 0 VDDD VDDD HIGH sky130_fd_sc_hd__buf_2
 XBUF_LOW 0 0 0 VDDD VDDD LOW sky130_fd_sc_hd__buf_2
 
 * BLOCKS
-XBOOST VDDA 0 CLK VBOOST sar_boost
+* reset released from power-up
+XBOOST VDDA 0 CLK HIGH VBOOST sar_boost
 XSAMPLER VDDA 0 VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 XDAC VREF VDDA 0 TOPP TOPN
 + HIGH HIGH HIGH HIGH HIGH LOW LOW LOW LOW LOW

@@ -47,7 +47,7 @@ rinn srcn inn 1k
 * SAMPLER UNDER TEST ON THE BOOSTED RAIL
 vsense_sampler vdd vdd_sampler 0
 vsense_boost vdd vdd_boost 0
-xboost vdd_boost 0 clk vboost sar_boost
+xboost vdd_boost 0 clk vdd vboost sar_boost
 xsampler vdd_sampler 0 vboost inp inn topp topn sample sar_sampler
 
 * HELD-PLATE CAPACITANCE

@@ -6,8 +6,9 @@
 + TRIM_WORD5 TRIM_WORD4 TRIM_WORD3 TRIM_WORD2 TRIM_WORD1 TRIM_WORD0
 
 * ANALOG BLOCKS
-* The boost runs from CLK through its own buffers on VDDA, from power-up and during reset.
-XBOOST VDDA VSS CLK VBOOST sar_boost
+* The boost takes CLK and RST_N through its own buffers on VDDA, and lifts its rail again
+* after every reset release.
+XBOOST VDDA VSS CLK RST_N VBOOST sar_boost
 XSAMPLER VDDA VSS VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 
 XDAC VREF VDDA VSS TOPP TOPN

@@ -1,16 +1,20 @@
-.subckt sar_boost VDD VSS CLK VBOOST
+.subckt sar_boost VDD VSS CLK RST_N VBOOST
 
-* CLOCK BUFFER ON VDD
+* CLOCK AND RESET BUFFERS ON VDD
 xclk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
+xreset RST_N VSS VSS VDD VDD reset sky130_fd_sc_hd__inv_1
 
 * START-UP TIMER
-* The node starts discharged with the supply and crosses the inverter threshold 170 to
-* 330 ns after power-up, after the 100 ns supply ramp. A supply that ramps much slower
-* gets a smaller lift, and the pump then finishes it within a few microseconds.
+* Reset empties the timer, which drops the lift and closes the hold switch, so the rail
+* is lifted again after every release and not only at power-up. After release the node
+* crosses the inverter threshold 150 to 300 ns later. With reset tied high it starts with
+* the supply instead, and a supply that ramps much slower than 100 ns then gets a smaller
+* lift, which the pump finishes within a few microseconds.
 xtimer_r1 VDD timer_1 VSS sky130_fd_pr__res_high_po_0p35 l=90 ; 270 kOhm in all
 xtimer_r2 timer_1 timer_2 VSS sky130_fd_pr__res_high_po_0p35 l=90
 xtimer_r3 timer_2 timer VSS sky130_fd_pr__res_high_po_0p35 l=90
 xtimer_c timer VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, 220 ns with the resistor
+xtimer_clear timer reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties the timer in about 10 ns at ss_cold
 xtimer_inv1 timer VSS VSS VDD VDD early_b sky130_fd_sc_hd__inv_1
 xtimer_inv2 early_b VSS VSS VDD VDD lift sky130_fd_sc_hd__inv_1
 xtimer_inv3 lift VSS VSS VDD VDD lift_b sky130_fd_sc_hd__inv_1
