@@ -13,14 +13,35 @@ cwire vcm 0 10f ; estimate, route to the comparator
 
 * COMPARATOR INPUTS IN CALIBRATION
 * Stand-in for the multiplexer of sar_comp, both switches to VCM closed.
-xmuxpn vcm vdd latchp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmuxpp vcm 0 latchp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmuxnn vcm vdd latchn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmuxnp vcm 0 latchn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-clatchp latchp 0 15f ; estimate, input pair gate
-clatchn latchn 0 15f ; estimate, input pair gate
+.subckt vcm_tie_stand_in vcm vdd vss
+xmuxpn vcm vdd latchp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmuxpp vcm vss latchp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmuxnn vcm vdd latchn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmuxnp vcm vss latchn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+clatchp latchp vss 15f ; estimate, input pair gate
+clatchn latchn vss 15f ; estimate, input pair gate
+.ends vcm_tie_stand_in
 
-.save v(vref) v(vcm) i(vref_source) i(vdd_source)
+xtie vcm vdd 0 vcm_tie_stand_in
+
+* WAKE AFTER A SLEEP
+* Two more dividers start with the supplies up and the divider off, one with VCM at 0 V (a
+* sleep of 40 ms or more) and one at 0.487 V (1 ms at the fastest drift, 13 mV/ms at ff and
+* 70 C). Reset is asserted at 200 ns, and cal_done falls with it and closes the divider.
+vdd_wake vddw 0 dc {vdd}
+vref_wake vref_wake_drive 0 dc {vref}
+rref_wake vref_wake_drive vrefw 50
+voff_wake off_wake_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+xbuf_wake off_wake_src 0 0 vddw vddw offw sky130_fd_sc_hd__buf_2
+xempty vrefw vddw 0 vcm_empty offw sar_vcm
+xdrifted vrefw vddw 0 vcm_drifted offw sar_vcm
+cwire_empty vcm_empty 0 10f ; estimate, route to the comparator
+cwire_drifted vcm_drifted 0 10f ; estimate, route to the comparator
+xtie_empty vcm_empty vddw 0 vcm_tie_stand_in
+xtie_drifted vcm_drifted vddw 0 vcm_tie_stand_in
+.ic v(vcm_empty)=0 v(vcm_drifted)=0.487
+
+.save v(vref) v(vcm) i(vref_source) i(vdd_source) v(vcm_empty) v(vcm_drifted)
 
 .control
 set num_threads=1
@@ -45,6 +66,24 @@ let off_current_na = -1e9*(iref_off + idd_off)
 let off_drift_mv = 1e3*(vcm_off_end - vcm_final)
 echo "off_current_na = $&off_current_na"
 echo "off_drift_mv = $&off_drift_mv"
+
+* RESET NEEDED AFTER A SLEEP
+* The sign decision starts 5.5 clock cycles (343.75 ns) after release at the earliest, and VCM
+* must be within 0.5 mV of its settled level by then. The reset must therefore last the time
+* from assertion to the last instant outside that band, less 343.75 ns.
+meas tran empty_final avg v(vcm_empty) from=3.5u to=4u
+meas tran drifted_final avg v(vcm_drifted) from=3.5u to=4u
+let t = time
+let empty_outside = abs(v(vcm_empty) - empty_final) gt 0.5m
+let drifted_outside = abs(v(vcm_drifted) - drifted_final) gt 0.5m
+let empty_settle_ns = 1e9*(vecmax(empty_outside*t) - 200n)
+let drifted_settle_ns = 1e9*(vecmax(drifted_outside*t) - 200n)
+let reset_min_empty_ns = empty_settle_ns - 343.75
+let reset_min_drifted_ns = drifted_settle_ns - 343.75
+echo "empty_settle_ns = $&empty_settle_ns"
+echo "drifted_settle_ns = $&drifted_settle_ns"
+echo "reset_min_empty_ns = $&reset_min_empty_ns"
+echo "reset_min_drifted_ns = $&reset_min_drifted_ns"
 
 * RESISTOR NOISE
 * The noise analysis saves nothing while the .save list above is in force.
