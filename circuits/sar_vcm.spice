@@ -1,9 +1,10 @@
 .subckt sar_vcm VREF VDD VSS VCM OFF
 
 * DIVIDER SWITCHES
-* OFF follows cal_done. Both ends open, so the reservoir keeps VCM near 0.5 V through conversion
-* and the next calibration starts close to settled. With both switches on, VCM sits 3 to 5 mV
-* under VREF/2 (vcm_check).
+* OFF follows cal_done. Both ends open, so the reservoir keeps VCM near 0.5 V through conversion.
+* After a long sleep VCM can have leaked to 0 V. The divider closes at reset assertion, and a
+* reset of 1 us settles it within 0.5 mV before calibration's sign decision (vcm_check).
+* With both switches on, VCM sits 3 to 5 mV under VREF/2.
 xinv OFF VSS VSS VDD VDD on sky130_fd_sc_hd__inv_1
 xtop VREF OFF top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 V of gate drive at ss_cold
 xbottom bottom on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
