@@ -41,7 +41,7 @@ typical: cosim layout
 	signoff sim $(CONFIG) adc_step --corner tt
 
 # BLOCK BENCHES AT THE THREE CORNERS
-BLOCK_BENCHES := sampler_tau sampler_hold cdac_settle comp_trim comp_decide comp_noise vcm_check
+BLOCK_BENCHES := sampler_tau sampler_hold cdac_settle comp_trim comp_decide comp_noise vcm_check boost_ramp
 
 blocks: layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
