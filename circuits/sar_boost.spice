@@ -14,7 +14,7 @@ xtimer_r1 VDD timer_1 VSS sky130_fd_pr__res_high_po_0p35 l=90 ; 270 kOhm in all
 xtimer_r2 timer_1 timer_2 VSS sky130_fd_pr__res_high_po_0p35 l=90
 xtimer_r3 timer_2 timer VSS sky130_fd_pr__res_high_po_0p35 l=90
 xtimer_c timer VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, 220 ns with the resistor
-xtimer_clear timer reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties the timer in about 10 ns at ss_cold
+xtimer_clear timer reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum size, drops the lift within one clock cycle of reset at ss_cold
 xtimer_inv1 timer VSS VSS VDD VDD early_b sky130_fd_sc_hd__inv_1
 xtimer_inv2 early_b VSS VSS VDD VDD lift sky130_fd_sc_hd__inv_1
 xtimer_inv3 lift VSS VSS VDD VDD lift_b sky130_fd_sc_hd__inv_1
