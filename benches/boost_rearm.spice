@@ -15,8 +15,8 @@ RCLK CLK_SRC CLK 50
 .ic v(VBOOST)={vdd}
 
 * RESET
-* Asserted 2.5 ns after the fourth rising clock edge, so the pump has run from the leaked
-* state, and held for the datasheet's minimum in whole clock cycles. Release then falls
+* Asserted 2.5 ns after the fifth rising clock edge, so the pump has run from the leaked
+* state, and held for the datasheet's minimum in whole clock cycles. Release then comes
 * 2.5 ns after an edge, as in the converter decks, and the logic's first frame starts
 * 810 ns after release and samples 500 ns later.
 .param assert=282.5n hold=1u release={assert + hold}
