@@ -194,6 +194,35 @@ Sampling-edge dip outside the settle window
    With 3 pF the 82 fC dip at each sampling edge left VBOOST outside its 20 mV window
    at ff_hot (settle 1533 ns). The reservoir is 4 pF.
 
+Rail lifted only at power-up
+   The start-up timer ran once from the supply ramp, so a rail that leaked back to
+   VDD during a sleep with CLK stopped was never lifted again, and the first frames
+   after a reset would track slowly at ss_cold. The boost now takes RST_N, and reset
+   empties the timer, which drops the lift and ties VBOOST to VDD. The lift fires
+   again 127 to 271 ns after release (boost_rearm). When reset asserts, the rail
+   dips 33 to 49 mV below VDD before the hold switch clamps it.
+
+Settle window after a reset
+   The sampler draws nothing until the first sampling edge, so after a re-arm the
+   rail rises 20 to 35 mV above its loaded mean and takes several frames to come
+   down at ff_hot. A window 20 mV either side of the loaded mean read 1311 ns at tt
+   and 2311 ns at ff_hot. A higher rail only speeds tracking and the rows on the
+   highest rail and flying node bound it, so boost_rearm times the last instant at
+   which VBOOST is more than 20 mV below its loaded mean.
+
+Timer fired during a slow ramp
+   With RST_N tied high the timer fires before a 1 us supply ramp ends, and the
+   pump alone finishes 3.3 to 3.8 us after the ramp (boost_ramp). With reset held
+   until the supply is up, the lift fires at full supply on 1 us and 10 us ramps,
+   so the datasheet asks for that.
+
+VCM after a long sleep
+   With the divider off VCM drifts toward 0 V, and from 0 V it needs 0.74 us of
+   reset at ss_cold to settle within 0.5 mV before the sign decision (vcm_check).
+   A divider stiff enough for any reset would draw about four times the current in
+   every reset and would change VCM's impedance in calibration, so the datasheet
+   asks for a reset of at least 1 us after a sleep instead.
+
 Logic and co-simulation
 -----------------------
 
