@@ -112,8 +112,10 @@ module sar_logic (
 
                     if (step == 4'(CAL_LAST)) begin
                         step        <= 4'd0;
-                        mode        <= test ? COMPARE : CONVERT;
+                        mode        <= CONVERT;
                         comp_enable <= test;
+                        if (test)
+                            mode <= COMPARE;
                     end
                 end
 
