@@ -1,0 +1,62 @@
+import pytest
+
+import logic_netlist
+from logic_netlist import NetlistError
+
+KIT = """* kit
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR
++ Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def design(cells, ports=None):
+    ports = ports or {"a": {"direction": "input", "bits": [2, 3]}, "y": {"direction": "output", "bits": [4]}}
+    return {"modules": {"top": {"ports": ports, "cells": cells}}}
+
+
+def test_pins_follow_the_kit_order_and_buses_run_msb_first():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    assert kit["sky130_fd_sc_hd__nand2_1"][0] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    cells = {"u1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"Y": [5], "B": [3], "A": [2]}},
+             "u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [5], "Y": [4]}}}
+    text = logic_netlist.netlist(design(cells), kit, "top", ["a", "y"])
+    assert ".subckt top a1 a0 y VPWR VGND" in text
+    assert "X0 a0 a1 VGND VGND VPWR VPWR n5 sky130_fd_sc_hd__nand2_1" in text
+    assert "X1 n5 VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1" in text
+    assert text.count(".subckt sky130_fd_sc_hd__") == 2
+
+
+def test_constants_go_to_the_rails():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    cells = {"u1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": ["1"], "B": ["0"], "Y": [4]}}}
+    text = logic_netlist.netlist(design(cells), kit, "top", ["a", "y"])
+    assert "X0 VPWR VGND VGND VGND VPWR VPWR y" in text
+
+
+def test_unknown_cell_and_wrong_ports_fail():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    with pytest.raises(NetlistError, match="does not hold"):
+        logic_netlist.netlist(design({"u1": {"type": "sky130_fd_sc_hd__xor9_1", "connections": {}}}),
+                              kit, "top", ["a", "y"])
+    with pytest.raises(NetlistError, match="ports differ"):
+        logic_netlist.netlist(design({}), kit, "top", ["a"])
+    with pytest.raises(NetlistError, match="lacks"):
+        logic_netlist.netlist(design({}), kit, "top", ["a", "y"], ["sky130_fd_sc_hd__buf_2"])
+    ports = {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [2]}}
+    with pytest.raises(NetlistError, match="one net"):
+        logic_netlist.netlist(design({}, ports), kit, "top", ["a", "y"])
+
+
+def test_garbled_inputs_fail(tmp_path):
+    with pytest.raises(NetlistError, match="no .ends"):
+        logic_netlist.kit_subcircuits(".subckt sky130_fd_sc_hd__inv_1 A Y\nX0 A Y\n")
+    (tmp_path / "bad.json").write_text("{not json")
+    (tmp_path / "kit.spice").write_text(KIT)
+    assert logic_netlist.main([str(tmp_path / "bad.json"), str(tmp_path / "kit.spice"),
+                               "--top", "top", "--ports", "a y"]) == 1
