@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 
 POWER = ("VPWR", "VGND")
@@ -62,11 +63,19 @@ def port_nodes(module, order):
     return nodes, listed
 
 
-def netlist(design, kit, top, order, extra=()):
+def netlist(design, kit, top, order, extra=(), with_kit=True):
     module = design["modules"].get(top)
     if module is None:
         raise NetlistError(f"no module {top} in the netlist")
     nodes, listed = port_nodes(module, order)
+
+    # Registers keep their RTL names (step3 for step[3]) so that a bench can probe them.
+    for name, net in sorted(module.get("netnames", {}).items()):
+        if net.get("hide_name") or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            continue
+        for position, bit in enumerate(net["bits"]):
+            if bit not in CONSTANT and bit not in nodes:
+                nodes[bit] = name if len(net["bits"]) == 1 else f"{name}{position}"
 
     def node(bit):
         if bit in CONSTANT:
@@ -101,7 +110,7 @@ def netlist(design, kit, top, order, extra=()):
     if missing:
         raise NetlistError(f"the kit's SPICE lacks {sorted(missing)}")
 
-    lines = [kit[kind][1] for kind in sorted(used)]
+    lines = [kit[kind][1] for kind in sorted(used)] if with_kit else []
     lines.append(f".subckt {top} {' '.join(listed)} {' '.join(POWER)}")
     lines += instances
     lines.append(f".ends {top}")
@@ -115,13 +124,15 @@ def main(arguments):
     parser.add_argument("--top", required=True)
     parser.add_argument("--ports", required=True, help="port names in subcircuit order")
     parser.add_argument("--extra", default="", help="more kit cells that the bench uses")
+    parser.add_argument("--no-kit", action="store_true", help="leave the kit's cells to the simulator's setup")
     options = parser.parse_args(arguments)
     try:
         with open(options.json) as source:
             design = json.load(source)
         with open(options.kit) as source:
             kit = kit_subcircuits(source.read())
-        text = netlist(design, kit, options.top, options.ports.split(), options.extra.split())
+        text = netlist(design, kit, options.top, options.ports.split(), options.extra.split(),
+                       not options.no_kit)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"logic_netlist: {error}", file=sys.stderr)
         return 1

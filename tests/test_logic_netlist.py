@@ -60,3 +60,23 @@ def test_garbled_inputs_fail(tmp_path):
     (tmp_path / "kit.spice").write_text(KIT)
     assert logic_netlist.main([str(tmp_path / "bad.json"), str(tmp_path / "kit.spice"),
                                "--top", "top", "--ports", "a y"]) == 1
+
+
+def test_kit_cells_can_be_left_out():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    cells = {"u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [4]}}}
+    text = logic_netlist.netlist(design(cells), kit, "top", ["a", "y"], with_kit=False)
+    assert ".subckt sky130_fd_sc_hd__" not in text
+    assert "X0 a0 VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1" in text
+
+
+def test_inner_nets_keep_their_rtl_names():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    cells = {"u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [7], "Y": [4]}},
+             "u3": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [7]}}}
+    netnames = {"step": {"bits": [8, 7], "hide_name": 0}, "$auto$1": {"bits": [9], "hide_name": 1}}
+    module = design(cells)
+    module["modules"]["top"]["netnames"] = netnames
+    text = logic_netlist.netlist(module, kit, "top", ["a", "y"])
+    assert "X0 step1 VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1" in text
+    assert "X1 a0 VGND VGND VPWR VPWR step1 sky130_fd_sc_hd__inv_1" in text
