@@ -70,11 +70,17 @@ def netlist(design, kit, top, order, extra=(), with_kit=True):
     nodes, listed = port_nodes(module, order)
 
     # Registers keep their RTL names (step3 for step[3]) so that a bench can probe them.
+    # A routed netlist has them split into single bits (step[3]).
     for name, net in sorted(module.get("netnames", {}).items()):
-        if net.get("hide_name") or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        split = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\[(\d+)\]", name)
+        if net.get("hide_name") or not (split or re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name)):
             continue
         for position, bit in enumerate(net["bits"]):
-            if bit not in CONSTANT and bit not in nodes:
+            if bit in CONSTANT or bit in nodes:
+                continue
+            if split:
+                nodes[bit] = f"{split.group(1)}{int(split.group(2)) + position}"
+            else:
                 nodes[bit] = name if len(net["bits"]) == 1 else f"{name}{position}"
 
     def node(bit):

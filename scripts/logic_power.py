@@ -8,6 +8,11 @@ FRAMES = 2
 WINDOW_START = 1030.5e-9
 TIMING_TOLERANCE = 10e-9
 
+# The clock edge that registers the first code: 14 cycles into the first frame, which the
+# co-simulated RTL gives for the bench's reset release. A sequence that skips a step moves it.
+FIRST_CODE_EDGE = 1905.5e-9
+CLOCK_TO_OUTPUT_MAX = 20e-9
+
 NAMES = ("logic_current_a", "driver_current_a", "cal_done_v", "valid_first_s", "valid_last_s")
 
 
@@ -34,8 +39,9 @@ def figures(text, vdd):
     if found["cal_done_v"] < vdd / 2:
         raise PowerError("calibration had not finished when the frames began")
     first, last = found["valid_first_s"], found["valid_last_s"]
-    if not WINDOW_START < first < WINDOW_START + FRAME:
-        raise PowerError(f"the first conversion ends at {first * 1e9:.1f} ns, outside the first frame")
+    if not FIRST_CODE_EDGE < first < FIRST_CODE_EDGE + CLOCK_TO_OUTPUT_MAX:
+        raise PowerError(f"the first code is valid at {first * 1e9:.1f} ns, not just after "
+                         f"{FIRST_CODE_EDGE * 1e9:.1f} ns, so the sequence is not the RTL's")
     if abs(last - first - (FRAMES - 1) * FRAME) > TIMING_TOLERANCE:
         raise PowerError(f"the conversions are not 1 us apart ({(last - first) * 1e9:.1f} ns)")
     # A supply that delivers current reads negative in ngspice.

@@ -80,3 +80,12 @@ def test_inner_nets_keep_their_rtl_names():
     text = logic_netlist.netlist(module, kit, "top", ["a", "y"])
     assert "X0 step1 VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1" in text
     assert "X1 a0 VGND VGND VPWR VPWR step1 sky130_fd_sc_hd__inv_1" in text
+
+
+def test_split_bits_of_a_routed_netlist_keep_their_names():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    cells = {"u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [7], "Y": [4]}}}
+    module = design(cells)
+    module["modules"]["top"]["netnames"] = {"step[2]": {"bits": [7], "hide_name": 0}}
+    text = logic_netlist.netlist(module, kit, "top", ["a", "y"])
+    assert "X0 step2 VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1" in text
