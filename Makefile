@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 COSIM_LIB := build/cosim/sar_logic_cosim.so
 RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim layout picture typical blocks crossings yield test unit signoff clean
+.PHONY: all cosim layout picture typical blocks crossings yield gate_level test unit signoff clean
 
 all: cosim layout
 
@@ -62,6 +62,16 @@ yield: cosim layout
 	$(PYTHON) scripts/records.py yield build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
 	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" \
 	    "$$(git rev-parse --short HEAD)" > doc/yield.rst
+
+# The synthesised logic on kit cells in place of the co-simulation view, at ss_cold. The record
+# keeps the command's figures as printed, failures too.
+gate_level: layout
+	scripts/gate_level.sh
+	-signoff sim $(CONFIG) gate_level --corner ss_cold 2>&1 | tee build/gate_level/figures.txt
+	{ echo "Gate-level run at ss_cold"; echo "========================="; echo; \
+	  echo "Made outside CI at commit $$(git rev-parse --short HEAD) by \`\`make gate_level\`\`, which runs:"; \
+	  echo; echo "::"; echo; echo "   signoff sim $(CONFIG) gate_level --corner ss_cold"; echo; \
+	  echo "Its output:"; echo; echo "::"; echo; sed 's/^/   /' build/gate_level/figures.txt; } > doc/gate_level.rst
 
 # TESTS
 unit:
