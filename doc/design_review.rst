@@ -251,15 +251,19 @@ B6).
      - VBOOST is lifted once, at power-up. With VDD up and CLK stopped it leaks
        back to VDD within 0.4 ms at ff and 70 C, a reset does not lift it again,
        and the sampler then tracks with a 160 ns time constant at ss_cold.
-     - Not fixed yet. CLK must run whenever VDD is up. Re-arming the lift at
-       reset is the planned fix (listed in signoff/pending).
-     - None yet.
+     - sar_boost takes RST_N, and reset empties its start-up timer, so the lift
+       fires again 127 to 271 ns after every release. After a sleep with CLK
+       stopped, a reset is required before converting (datasheet).
+     - boost_rearm (row boost_rearm, 750 ns).
    * - B3
      - minor
      - The start-up timer fires before a slow supply ramp ends, and without CLK
        during the ramp VBOOST ends near 1.30 V.
-     - Not fixed yet (listed). The pump finishes the lift once CLK runs.
-     - None yet; only the 100 ns ramp is simulated.
+     - With RST_N held low until the supply is in range, the lift fires at full
+       supply on 1 us and 10 us ramps. With RST_N tied high the pump alone
+       finishes 3.3 to 3.8 us after a 1 us ramp. The datasheet asks for the
+       reset.
+     - boost_ramp (block bench, no row).
    * - B4
      - minor
      - The NMOS-only VCM ties pass 0.5 V through about 300 kOhm at ss and 0 C.
@@ -272,9 +276,10 @@ B6).
      - VCM floats on 2 pF after calibration and drifts toward 0 V at 7 to
        13 mV/ms at ff and 70 C, so a short reset after a long sleep calibrates
        against an unsettled VCM.
-     - The divider closes at reset assertion, so a reset held low for 1 us
-       settles it. Not yet covered by a bench (listed).
-     - None yet.
+     - The divider closes at reset assertion, and from 0 V it needs 540, 738
+       and 368 ns of reset (tt, ss_cold, ff_hot) to settle within 0.5 mV before
+       the sign decision. The datasheet asks for 1 us.
+     - vcm_check (row vcm_wake_reset, 1 us).
    * - B6
      - minor
      - The MIM corners are independent of the transistor corners, so the DAC
@@ -282,3 +287,64 @@ B6).
      - The crossings run both pairings: -0.12 to +0.11 LSB, within the 0.15 LSB
        own row.
      - dac_gain at the crossings (doc/crossings.rst).
+
+The re-armed rail, the VCM wake-up condition, the offset bench on the comparator,
+common mode, DAC and logic alone, the real-number model and the logic's flow were
+then reviewed by a reviewer who saw only the specification and the changed plan,
+working by hand (cases C1 to C5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - serious
+     - With reset tying VBOOST to VDD, the rail is 0.3 to 0.65 V short of its
+       level at reset release, so a row holding VBOOST settled before release
+       cannot be met in the converter decks.
+     - boost_startup times the rail from power-up with RST_N high (224 to
+       531 ns), and the own row boost_rearm holds the rail within 20 mV of its
+       loaded level before the first sampling edge, 750 ns after release at the
+       earliest (127 to 271 ns). Nothing tracks before that edge.
+     - boost_check, boost_rearm at every corner; convert.
+   * - C2
+     - minor
+     - The decks release reset 520 ns after the supplies settle, less than the
+       1 us that the datasheet asks for, so at ss_cold VCM is still about 2 mV
+       from its level at the sign decision. No transistor deck runs a reset
+       after a sleep with VCM drifted and the rail dipped.
+     - The decks are kept as the harsher case. A 2 mV common-mode error moves the
+       flip point far less than the 0.2 to 0.3 mV measured for a 10 mV sag (F5),
+       and offset_calibrated holds with it. The sleep-and-reset deck on the whole
+       converter is listed in signoff/pending.
+     - comp_offset at ss_cold; listed.
+   * - C3
+     - minor
+     - The last decisions of each flip-point search are within 0.05 to 0.1 mV of
+       the flip point, where regeneration is slowest, and the plan budgets
+       decision time only at 1 mV. A capture during the SR latch's transition
+       would void the run.
+     - None needed so far. Every run counts captures between logic levels, and
+       the 200 samples at ss_cold gave none (doc/yield.rst).
+     - comp_offset (invalid_captures), make yield.
+   * - C4
+     - minor
+     - The model bench runs the blocks without mismatch, so the model carries no
+       capacitor mismatch and only the systematic offset. By hand, 200 draws of
+       the kit's MIM matching give 37.64 to 37.73 dB against 37.73 dB ideal.
+     - Listed in signoff/pending: the model supports per-half capacitors and any
+       offset, and one fixed-seed mismatch sample is to feed it.
+     - None yet.
+   * - C5
+     - minor
+     - The plan gives sar_vcm no enable and puts no CAL_DONE buffer in the
+       control view, so the offset bench would leave the divider switch undriven.
+     - None needed. sar_vcm has VDD and OFF, and sar_control holds the CAL_DONE
+       buffer, so comp_offset drives the switch as sar_adc does.
+     - comp_offset (vcm_sag_mv), vcm_check.
+
