@@ -1,0 +1,302 @@
+"""Block runs at one corner, the converter model's parameters from them, and its SNDR at Nyquist."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import model_blocks as blocks
+import sndr
+from waveform import WaveformError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+MODEL_SOURCES = ["model/model_tb.sv", "model/sar_adc_model.sv", "rtl/sar_logic.sv"]
+
+LSB_SHARE = 1 / 32
+
+# NYQUIST RECORD
+# 509 cycles in 1024 conversions at 1 MS/s; 509 is prime, so every code phase is visited once.
+SAMPLES = 1024
+SIGNAL_BIN = 509
+SETTLING_CONVERSIONS = 6
+AMPLITUDE = 0.98                        # V differential peak, 0.18 dB under full scale
+
+# COMPARATOR PREDICTION
+# The first pass places its two points 3 mV either side of a 1.25 mV-a-code guess, inside the
+# integration metric's linear range at every corner. The second pass reads the latch 0.6 mV
+# either side of the first pass's estimate.
+GUESS_STEP = 1.25e-3
+FIRST_SPAN = 3e-3
+SECOND_SPAN = 0.6e-3
+
+
+class BenchError(Exception):
+    """A block run or model run that failed or gave nothing to read."""
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off command: " + ", ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": os.environ["SIGNOFF_DIR"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vref": float(os.environ.get("SIGNOFF_VREF", "1.0")),
+        "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+    }
+
+
+def write_kit_cells(folder, netlist):
+    """The kit cells that the decks use and the netlist lacks, copied from the kit's library."""
+    with open(netlist) as handle:
+        present = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_LIBRARY)
+    with open(library) as handle:
+        text = handle.read()
+    lines = []
+    for cell in KIT_CELLS:
+        if cell in present:
+            continue
+        found = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M | re.I)
+        if not found:
+            raise BenchError(f"{cell} is not in {library}")
+        lines.append(found.group(0))
+    path = os.path.join(folder, "kit_cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+CPU_SECONDS = {}
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in folder, failing on an ngspice error."""
+    started = child_seconds()
+    path = os.path.join(folder, f"{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(folder, f"{name}.log")) as log:
+        text = log.read()
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line]
+    if status != 0 or errors:
+        raise BenchError(f"{name} failed (status {status}): " + "; ".join(errors[:3]))
+    CPU_SECONDS[name] = child_seconds() - started
+    return text
+
+
+def template(name, settings, **fields):
+    with open(os.path.join(ROOT, "benches", "model", f"{name}.spice")) as handle:
+        text = handle.read()
+    fields.update(HEADER=settings["header"], NETLIST=settings["netlist"], KIT=settings["kit"])
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.split(".control")[0]:
+        raise BenchError(f"{name} has a field left unfilled")
+    return text
+
+
+def waveforms(folder, name):
+    return read_wrdata(os.path.join(folder, f"{name}.dat"))
+
+
+# BLOCK RUNS
+def run_sampler(settings):
+    folder = settings["folder"]
+    run_ngspice(folder, "sampler_ron", template("sampler_ron", settings))
+    return blocks.sampler_parameters(waveforms(folder, "sampler_ron"))
+
+
+def run_dac(settings):
+    folder = settings["folder"]
+    sources, moves = blocks.move_plan(settings["vdd"])
+    with open(os.path.join(folder, "dac_moves.spice"), "w") as handle:
+        handle.write(sources)
+    run_ngspice(folder, "dac_caps", template("dac_caps", settings,
+                                             MOVES=os.path.join(folder, "dac_moves.spice")))
+    return blocks.dac_parameters(waveforms(folder, "dac_caps"), moves)
+
+
+def comparator_pass(settings, name, centres, span, latch):
+    """Flip point of each (trim P, trim N) code in centres, from two decisions a code."""
+    folder = settings["folder"]
+    slots = []
+    for (trim_p, trim_n), centre in centres.items():
+        slots += [(trim_p, trim_n, centre - span), (trim_p, trim_n, centre + span)]
+    sources, stop = blocks.slot_sources(slots, settings["vdd"])
+    path = os.path.join(folder, f"{name}_slots.spice")
+    with open(path, "w") as handle:
+        handle.write(sources)
+    deck = template("comp_slots", settings, SLOTS=path, STOP=f"{stop * 1e9:.1f}n")
+    deck = deck.replace("comp_slots.dat", f"{name}.dat")
+    run_ngspice(folder, name, deck)
+    metrics = blocks.slot_metrics(waveforms(folder, name), len(slots), latch)
+    flips = {}
+    for number, code in enumerate(centres):
+        low, high = slots[2 * number][2], slots[2 * number + 1][2]
+        flip = blocks.flip_between(low, metrics[2 * number], high, metrics[2 * number + 1])
+        if not low - span <= flip <= high + span:
+            raise BenchError(f"{name}: the flip point of trim {code} lies at {flip * 1e3:.3f} mV, "
+                             f"beyond its points {low * 1e3:.3f} and {high * 1e3:.3f} mV")
+        flips[code] = flip
+    return flips
+
+
+def run_comparator(settings):
+    codes = [(0, 0)] + [(code, 0) for code in range(1, 32)] + [(0, code) for code in range(1, 32)]
+    guess = {(p, n): GUESS_STEP * (p - n) for p, n in codes}
+    first = comparator_pass(settings, "comp_coarse", guess, FIRST_SPAN, latch=False)
+    return comparator_pass(settings, "comp_fine", first, SECOND_SPAN, latch=True)
+
+
+def run_noise(settings):
+    with open(os.path.join(ROOT, "benches", "comp_noise.spice")) as handle:
+        body = handle.read()
+    deck = ("Comparator noise for the converter model, as the comp_noise bench\n"
+            f".include {settings['header']}\n.include {settings['netlist']}\n"
+            f".include {settings['kit']}\n" + body)
+    text = run_ngspice(settings["folder"], "comp_noise", deck)
+    found = re.findall(r"^noise_mv = (\S+)", text, re.M)
+    if len(found) != 1:
+        raise BenchError("comp_noise printed no noise_mv")
+    return float(found[0])
+
+
+# PARAMETERS
+def parameters(settings, sampler, shares, flips, noise_mv):
+    ron_p, ron_n, plate_p, plate_n = sampler
+    values = [("source_ohm", blocks.SOURCE_OHM)]
+    for side, plate in (("p", plate_p), ("n", plate_n)):
+        switched = 0.0
+        for kind in "ab":
+            for bit in blocks.BITS:
+                capacitance = shares[f"{side}{kind}{bit}"] * plate * 1e15
+                values.append((f"cap_{side}{kind}_{bit}", capacitance))
+                switched += capacitance
+        fixed = plate * 1e15 - switched
+        if fixed <= 0:
+            raise BenchError(f"the {side.upper()} halves add up to more than the plate")
+        values.append((f"cap_{side}_fixed_ff", fixed))
+    for index, level in enumerate(blocks.LEVELS):
+        values += [(f"ron_level_{index}", level), (f"ron_p_{index}", ron_p[index]),
+                   (f"ron_n_{index}", ron_n[index])]
+    values.append(("offset_mv", flips[(0, 0)] * 1e3))
+    for code in range(1, 32):
+        values += [(f"flip_p_{code}", flips[(code, 0)] * 1e3), (f"flip_n_{code}", flips[(0, code)] * 1e3)]
+    values += [("noise_uv", noise_mv * 1e3), ("noise_seed", settings["seed"])]
+    return values
+
+
+def headline(sampler, shares, flips, noise_mv):
+    ron_p, ron_n, plate_p, plate_n = sampler
+    offset = flips[(0, 0)]
+    step_p, step_n = flips[(1, 0)] - offset, offset - flips[(0, 1)]
+    worst_step = max(step_p, step_n) if min(step_p, step_n) > 0 else min(step_p, step_n)
+    ron_worst = max(ron_p + ron_n)
+    down = sum(shares[f"pa{bit}"] + shares[f"nb{bit}"] for bit in blocks.BITS) / LSB_SHARE - 31
+    up = sum(shares[f"pb{bit}"] + shares[f"na{bit}"] for bit in blocks.BITS) / LSB_SHARE - 31
+    return [
+        ("offset_mv", offset * 1e3),
+        ("trim_step_first_mv", worst_step * 1e3),
+        ("trim_range_mv", min(flips[(30, 0)] - offset, offset - flips[(0, 30)]) * 1e3),
+        ("noise_mv", noise_mv),
+        ("ron_worst_ohm", ron_worst),
+        ("tau_worst_ns", (blocks.SOURCE_OHM + ron_worst) * max(plate_p, plate_n) * 1e9),
+        ("plate_p_ff", plate_p * 1e15),
+        ("plate_n_ff", plate_n * 1e15),
+        ("dac_gain_error_lsb", down if abs(down) >= abs(up) else up),
+    ]
+
+
+# MODEL
+def build_model(folder):
+    build = os.path.join(folder, "model_build")
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
+               "--top-module", "model_tb", "-Mdir", build, "-o", "model_tb"]
+    command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    with open(os.path.join(folder, "model_build.log"), "w") as log:
+        status = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"the model does not build (status {status}, model_build.log)")
+    return os.path.join(build, "model_tb")
+
+
+def run_model(folder, binary, params_path, stimulus, name):
+    """Run the model on a stimulus given as (name, value) pairs and point lines; return the codes file."""
+    stimulus_path = os.path.join(folder, f"{name}.stimulus")
+    with open(stimulus_path, "w") as handle:
+        handle.write(stimulus)
+    codes_path = os.path.join(folder, f"{name}.codes")
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run([binary, f"+params={params_path}", f"+stimulus={stimulus_path}",
+                                 f"+codes={codes_path}"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"the model run {name} failed (status {status}, {name}.log)")
+    return codes_path
+
+
+def write_parameters(folder, values):
+    path = os.path.join(folder, "model.params")
+    with open(path, "w") as handle:
+        for name, value in values:
+            handle.write(f"{name} {value:.9g}\n")
+    return path
+
+
+def model_parameters(settings):
+    """Every block run at the corner; returns the parameters file and the headline figures."""
+    settings["kit"] = write_kit_cells(settings["folder"], settings["netlist"])
+    sampler = run_sampler(settings)
+    shares = run_dac(settings)
+    flips = run_comparator(settings)
+    noise_mv = run_noise(settings)
+    path = write_parameters(settings["folder"], parameters(settings, sampler, shares, flips, noise_mv))
+    return path, headline(sampler, shares, flips, noise_mv)
+
+
+def nyquist_stimulus(vref):
+    frequency = SIGNAL_BIN / SAMPLES * 1e6
+    return (f"vref {vref}\nreset_ns 620.5\nconversions {SAMPLES + SETTLING_CONVERSIONS}\n"
+            f"common_mode 0.5\nsine_amplitude {AMPLITUDE * vref}\nsine_hz {frequency!r}\nsine_phase 0.3\n")
+
+
+def main():
+    try:
+        settings = environment()
+        path, figures = model_parameters(settings)
+        binary = build_model(settings["folder"])
+        codes_path = run_model(settings["folder"], binary, path, nyquist_stimulus(settings["vref"]), "nyquist")
+        codes = sndr.read_codes(codes_path)
+        if len(codes) != SAMPLES + SETTLING_CONVERSIONS:
+            raise BenchError(f"the model gave {len(codes)} codes, not {SAMPLES + SETTLING_CONVERSIONS}")
+        figures.append(("sndr_db", sndr.sndr_db(codes[SETTLING_CONVERSIONS:], SIGNAL_BIN)))
+    except (BenchError, WaveformError, sndr.RecordError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    for name, seconds in CPU_SECONDS.items():
+        print(f"cpu_{name}_s = {seconds:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+"""Model parameters from the block runs: sampler resistance, DAC halves, comparator flip points."""
+
+import bisect
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from waveform import WaveformError, column, crossings, value_at, window
+
+SOURCE_OHM = 1000.0
+LEVELS = [0.025 * index for index in range(41)]
+BITS = [4, 3, 2, 1, 0]
+
+# SAMPLER RAMP
+# The P side rises and the N side falls; each level is read over a window of this half-width,
+# which spans a whole cycle of the boost pump.
+RON_WINDOW = 31.25e-9
+PLATE_SPAN = (0.2, 0.8)
+
+# DAC MOVES
+MOVE_FIRST = 1.05e-6
+MOVE_SPACING = 50e-9
+MOVE_BEFORE = 2e-9
+MOVE_SETTLED = 45e-9
+
+# COMPARATOR SLOTS
+SLOT = 62.5e-9
+SLOT_CHANGE = 50e-9
+SLOT_CLOCK = 82.5e-9
+SLOT_EVALUATION = 31e-9
+INTEGRATION_LEVEL = 0.5
+LATCH_LEVEL = 0.9
+
+
+def mean(values):
+    if not values:
+        raise WaveformError("an empty window")
+    return sum(values) / len(values)
+
+
+def side_resistance(waveforms, source, pin, plate, edge):
+    """Switch resistance at each of LEVELS, and the plate capacitance, for one side."""
+    time = column(waveforms, "time")
+    source_values = column(waveforms, source)
+    pin_values = column(waveforms, pin)
+    plate_values = column(waveforms, plate)
+    current = [(a - b) / SOURCE_OHM for a, b in zip(source_values, pin_values)]
+    drop = [a - b for a, b in zip(pin_values, plate_values)]
+
+    resistance = []
+    for level in LEVELS:
+        found = crossings(time, pin_values, level, edge)
+        if len(found) != 1:
+            raise WaveformError(f"{pin} crosses {level:.3f} V {len(found)} times, not once")
+        instant = found[0]
+        flow = mean(window(time, current, instant - RON_WINDOW, instant + RON_WINDOW))
+        if (flow > 0) != (edge == "rise") or abs(flow) < 1e-7:
+            raise WaveformError(f"the plate current on {pin} at {level:.3f} V runs the wrong way "
+                                f"or is too small ({flow:.3g} A)")
+        across = mean(window(time, drop, instant - RON_WINDOW, instant + RON_WINDOW))
+        resistance.append(across / flow)
+        if resistance[-1] <= 0:
+            raise WaveformError(f"{pin} shows no drop across the switch at {level:.3f} V")
+
+    low, high = PLATE_SPAN if edge == "rise" else PLATE_SPAN[::-1]
+    start = crossings(time, plate_values, low, edge)
+    end = crossings(time, plate_values, high, edge)
+    if len(start) != 1 or len(end) != 1:
+        raise WaveformError(f"{plate} does not cross {low} and {high} V once each")
+    charge = 0.0
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        if right <= start[0] or left >= end[0]:
+            continue
+        span = min(right, end[0]) - max(left, start[0])
+        charge += span * (current[index - 1] + current[index]) / 2
+    capacitance = charge / (high - low)
+    if capacitance <= 0:
+        raise WaveformError(f"{plate} gives no plate capacitance")
+    return resistance, capacitance
+
+
+def sampler_parameters(waveforms):
+    """(resistance of P, resistance of N, plate capacitance of P, of N), Ohm and F."""
+    ron_p, plate_p = side_resistance(waveforms, "v(INP_SRC)", "v(INP)", "v(TOPP)", "rise")
+    ron_n, plate_n = side_resistance(waveforms, "v(INN_SRC)", "v(INN)", "v(TOPN)", "fall")
+    return ron_p, ron_n, plate_p, plate_n
+
+
+def move_plan(vdd):
+    """PWL sources for the DAC half moves, and the (P half, N half, P direction) of each move."""
+    moves = [(f"pa{bit}", f"nb{bit}", -1) for bit in BITS] + [(f"pb{bit}", f"na{bit}", 1) for bit in BITS]
+    sample_end = MOVE_FIRST - 50e-9
+    lines = [f"VSAMPLE SAMPLE_SRC 0 PWL(0 0 100n {vdd} {sample_end:.4e} {vdd} "
+             f"{sample_end + 1e-9:.4e} 0)",
+             "XBUF_SAMPLE SAMPLE_SRC 0 0 VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_2"]
+    for half in [f"{side}{kind}{bit}" for side in "pn" for kind in "ab" for bit in BITS]:
+        start_high = half[1] == "a"
+        points = [(0.0, 0.0), (100e-9, vdd if start_high else 0.0)]
+        for number, (p_half, n_half, _) in enumerate(moves):
+            if half in (p_half, n_half):
+                instant = MOVE_FIRST + number * MOVE_SPACING
+                level = 0.0 if start_high else vdd
+                points += [(instant, points[-1][1]), (instant + 1e-9, level)]
+        text = " ".join(f"{instant:.4e} {level:.4g}" for instant, level in points)
+        name = half.upper()
+        lines.append(f"V{name} {name}_SRC 0 PWL({text})")
+        lines.append(f"XBUF_{name} {name}_SRC 0 0 VDDD VDDD {name} sky130_fd_sc_hd__buf_4")
+    return "\n".join(lines) + "\n", moves
+
+
+def dac_parameters(waveforms, moves):
+    """Share of the plate capacitance of each half, keyed 'pa4' and so on."""
+    time = column(waveforms, "time")
+    reference = column(waveforms, "v(VREF)")
+    shares = {}
+    for number, (p_half, n_half, direction) in enumerate(moves):
+        instant = MOVE_FIRST + number * MOVE_SPACING
+        vref = value_at(time, reference, instant + MOVE_SETTLED)
+        for half, plate, sign in ((p_half, "v(TOPP)", direction), (n_half, "v(TOPN)", -direction)):
+            values = column(waveforms, plate)
+            step = value_at(time, values, instant + MOVE_SETTLED) - value_at(time, values, instant - MOVE_BEFORE)
+            if step * sign <= 0:
+                raise WaveformError(f"moving {half} steps {plate} by {step * 1e3:.2f} mV, the wrong way")
+            shares[half] = abs(step) / vref
+    return shares
+
+
+def slot_sources(slots, vdd, common_mode=0.5):
+    """PWL sources for slots given as (trim P code, trim N code, differential input)."""
+    inputs_p, inputs_n = [(0.0, common_mode)], [(0.0, common_mode)]
+    bits = {f"t{side}{bit}": [(0.0, 0.0)] for side in "pn" for bit in BITS}
+    for number, (trim_p, trim_n, differential) in enumerate(slots):
+        instant = number * SLOT + SLOT_CHANGE
+        for points, level in ((inputs_p, common_mode + differential / 2),
+                              (inputs_n, common_mode - differential / 2)):
+            points += [(instant, points[-1][1]), (instant + 1e-9, level)]
+        for bit in BITS:
+            for side, code in (("p", trim_p), ("n", trim_n)):
+                points = bits[f"t{side}{bit}"]
+                points += [(instant, points[-1][1]), (instant + 1e-9, vdd * ((code >> bit) & 1))]
+
+    def pwl(points):
+        return " ".join(f"{instant:.5e} {level:.7g}" for instant, level in points)
+
+    lines = [f"vinp inp_src 0 pwl({pwl(inputs_p)})", f"vinn inn_src 0 pwl({pwl(inputs_n)})",
+             f"vclk clk_src 0 pulse(0 {vdd} {SLOT_CLOCK * 1e9:g}n 0.5n 0.5n 30.75n 62.5n)"]
+    for name, points in bits.items():
+        lines.append(f"v{name} {name}_src 0 pwl({pwl(points)})")
+    stop = SLOT_CLOCK + len(slots) * SLOT
+    return "\n".join(lines) + "\n", stop
+
+
+def difference_at_level(time, first, second, start, end, level):
+    """first - second where their mean first falls through level within start..end."""
+    low = bisect.bisect_left(time, start)
+    for index in range(max(low, 1), len(time)):
+        if time[index] > end:
+            break
+        before = (first[index - 1] + second[index - 1]) / 2
+        after = (first[index] + second[index]) / 2
+        if before > level >= after:
+            share = (before - level) / (before - after)
+            left = first[index - 1] - second[index - 1]
+            right = first[index] - second[index]
+            return left + share * (right - left)
+    raise WaveformError(f"no fall through {level:.3f} V between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+
+
+def slot_metrics(waveforms, count, latch):
+    """Per slot, the integration nodes' (latch False) or latch outputs' (True) difference."""
+    time = column(waveforms, "time")
+    vdd = column(waveforms, "v(vdd)")[-1]
+    first = column(waveforms, "v(xdut.xp)" if latch else "v(xdut.dp)")
+    second = column(waveforms, "v(xdut.xn)" if latch else "v(xdut.dn)")
+    level = (LATCH_LEVEL if latch else INTEGRATION_LEVEL) * vdd
+    metrics = []
+    for number in range(count):
+        start = SLOT_CLOCK + number * SLOT
+        metrics.append(difference_at_level(time, first, second, start, start + SLOT_EVALUATION, level))
+    return metrics
+
+
+def flip_between(low, metric_low, high, metric_high):
+    """Input where a metric that falls with the input crosses zero, from two points."""
+    if not high > low:
+        raise WaveformError(f"points {low * 1e3:.3f} and {high * 1e3:.3f} mV are not in order")
+    if not metric_low > metric_high:
+        raise WaveformError(f"the metric does not fall with the input between {low * 1e3:.3f} and "
+                            f"{high * 1e3:.3f} mV ({metric_low:.4g} to {metric_high:.4g})")
+    return low + metric_low * (high - low) / (metric_low - metric_high)
