@@ -26,13 +26,15 @@ SIGNAL_BIN = 509
 SETTLING_CONVERSIONS = 6
 AMPLITUDE = 0.98                        # V differential peak, 0.18 dB under full scale
 
-# COMPARATOR PREDICTION
-# The first pass places its two points 3 mV either side of a 1.25 mV-a-code guess, inside the
-# integration metric's linear range at every corner. The second pass reads the latch 0.6 mV
-# either side of the first pass's estimate.
+# COMPARATOR PASSES
+# The first pass reads the integration nodes at a guess of 1.25 mV a code, within their linear
+# range at every corner. The second pass reads the latch 0.6 mV either side of the first
+# pass's estimate, where the latch is still linear.
 GUESS_STEP = 1.25e-3
 FIRST_SPAN = 3e-3
 SECOND_SPAN = 0.6e-3
+FINE_PASSES = 3
+SMALL_CODES = 7
 
 
 class BenchError(Exception):
@@ -134,36 +136,99 @@ def run_dac(settings):
     return blocks.dac_parameters(waveforms(folder, "dac_caps"), moves)
 
 
-def comparator_pass(settings, name, centres, span, latch):
-    """Flip point of each (trim P, trim N) code in centres, from two decisions a code."""
+def comparator_slots(settings, name, slots, latch):
+    """Run one slot deck and return each slot's metric."""
     folder = settings["folder"]
-    slots = []
-    for (trim_p, trim_n), centre in centres.items():
-        slots += [(trim_p, trim_n, centre - span), (trim_p, trim_n, centre + span)]
     sources, stop = blocks.slot_sources(slots, settings["vdd"])
     path = os.path.join(folder, f"{name}_slots.spice")
     with open(path, "w") as handle:
         handle.write(sources)
-    deck = template("comp_slots", settings, SLOTS=path, STOP=f"{stop * 1e9:.1f}n")
+    deck = template("comp_slots", settings, SLOTS=path, STOP=f"{stop * 1e9:.1f}n",
+                    RELTOL="1e-4" if latch else "1e-3")
     deck = deck.replace("comp_slots.dat", f"{name}.dat")
     run_ngspice(folder, name, deck)
-    metrics = blocks.slot_metrics(waveforms(folder, name), len(slots), latch)
-    flips = {}
-    for number, code in enumerate(centres):
+    return blocks.slot_metrics(waveforms(folder, name), len(slots), latch)
+
+
+def coarse_flips(settings, codes):
+    """Flip point of every code from one decision, with the integration gain from two.
+
+    The gain is taken from two points at zero trim and at code 31 of each side, and is
+    interpolated in the code between them. It stays within a few percent over the codes.
+    """
+    ends = [(0, 0), (31, 0), (0, 31)]
+    guess = {code: GUESS_STEP * (code[0] - code[1]) for code in codes}
+    slots = []
+    for code in ends:
+        slots += [(*code, guess[code] - FIRST_SPAN), (*code, guess[code] + FIRST_SPAN)]
+    slots += [(*code, guess[code]) for code in codes if code not in ends]
+    metrics = dict(zip(range(len(slots)), comparator_slots(settings, "comp_coarse", slots, False)))
+
+    gains, flips = {}, {}
+    for number, code in enumerate(ends):
         low, high = slots[2 * number][2], slots[2 * number + 1][2]
-        flip = blocks.flip_between(low, metrics[2 * number], high, metrics[2 * number + 1])
-        if not low - span <= flip <= high + span:
-            raise BenchError(f"{name}: the flip point of trim {code} lies at {flip * 1e3:.3f} mV, "
-                             f"beyond its points {low * 1e3:.3f} and {high * 1e3:.3f} mV")
-        flips[code] = flip
+        gains[code] = (metrics[2 * number] - metrics[2 * number + 1]) / (high - low)
+        flips[code] = blocks.flip_between(low, metrics[2 * number], high, metrics[2 * number + 1])
+    for number in range(2 * len(ends), len(slots)):
+        trim_p, trim_n, level = slots[number]
+        end = (31, 0) if trim_p else (0, 31)
+        share = max(trim_p, trim_n) / 31
+        gain = (1 - share) * gains[(0, 0)] + share * gains[end]
+        if gain <= 0:
+            raise BenchError(f"the integration metric does not fall with the input at trim {end}")
+        flips[(trim_p, trim_n)] = level + metrics[number] / gain
     return flips
 
 
+def fine_flips(settings, name, centres):
+    """Flip point of every code from two latch readings either side of its estimate.
+
+    The integration nodes see less of the trim than the decision does at ss_cold, so a coarse
+    estimate can miss by more than the latch's linear range. A code whose flip point falls
+    outside its two points is read again about the extrapolated one, FINE_PASSES times at most.
+    """
+    flips, pending = {}, dict(centres)
+    for number_of_pass in range(FINE_PASSES):
+        slots = []
+        for (trim_p, trim_n), centre in pending.items():
+            slots += [(trim_p, trim_n, centre - SECOND_SPAN), (trim_p, trim_n, centre + SECOND_SPAN)]
+        metrics = comparator_slots(settings, f"{name}{number_of_pass}", slots, True)
+        missed = {}
+        for number, code in enumerate(pending):
+            low, high = slots[2 * number][2], slots[2 * number + 1][2]
+            flip = blocks.flip_between(low, metrics[2 * number], high, metrics[2 * number + 1])
+            if low <= flip <= high:
+                flips[code] = flip
+            else:
+                missed[code] = flip
+        if not missed:
+            return flips
+        pending = missed
+    raise BenchError("the flip points of trim " + ", ".join(str(code) for code in pending)
+                     + f" stay outside their points after {FINE_PASSES} passes")
+
+
 def run_comparator(settings):
+    """Flip points at zero trim and at every code of each side.
+
+    The small codes are read first. The ratio of their latch to their coarse shifts, side by
+    side, then scales the coarse estimates of the larger codes before those are read.
+    """
     codes = [(0, 0)] + [(code, 0) for code in range(1, 32)] + [(0, code) for code in range(1, 32)]
-    guess = {(p, n): GUESS_STEP * (p - n) for p, n in codes}
-    first = comparator_pass(settings, "comp_coarse", guess, FIRST_SPAN, latch=False)
-    return comparator_pass(settings, "comp_fine", first, SECOND_SPAN, latch=True)
+    coarse = coarse_flips(settings, codes)
+    small = [code for code in codes if max(code) <= SMALL_CODES]
+    flips = fine_flips(settings, "comp_small", {code: coarse[code] for code in small})
+
+    centres = {}
+    for side in (0, 1):
+        pairs = [(coarse[code] - coarse[(0, 0)], flips[code] - flips[(0, 0)])
+                 for code in small if code[side] > 0]
+        ratio = sum(a * b for a, b in pairs) / sum(a * a for a, _ in pairs)
+        for code in codes:
+            if code[side] > SMALL_CODES:
+                centres[code] = flips[(0, 0)] + ratio * (coarse[code] - coarse[(0, 0)])
+    flips.update(fine_flips(settings, "comp_large", centres))
+    return flips
 
 
 def run_noise(settings):

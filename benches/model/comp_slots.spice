@@ -42,8 +42,9 @@ xbufn cmpn 0 0 vdd vdd cmpn_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-* The tighter tolerances keep the latch from resolving on numerical noise near the flip point.
-option trtol=1 reltol=1e-4
+* The latch outputs are read 0.6 mV from the flip point, which needs the tighter relative
+* tolerance. The integration nodes are read at 3 mV and more, where the default one does.
+option reltol=@RELTOL@
 save v(vdd) v(clkc) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn)
 tran 0.1n @STOP@ 0 0.5n
 set wr_singlescale
