@@ -1,0 +1,85 @@
+import pytest
+
+import model_blocks as blocks
+from waveform import WaveformError
+
+
+def ramp_run(ron, plate, slope=1e6, start=-0.1, step=0.5e-9, end=1.2e-6):
+    """Both sides through 1 kOhm and ron onto plate, the P side rising and the N side falling."""
+    tau = (blocks.SOURCE_OHM + ron) * plate
+    time = [index * step for index in range(int(end / step) + 1)]
+    waveforms = {"time": time}
+    for side, sign, origin in (("P", 1, start), ("N", -1, 1 - start)):
+        source = [origin + sign * slope * instant for instant in time]
+        top = [origin + sign * slope * (instant - tau) for instant in time]
+        current = [sign * slope * plate] * len(time)
+        pin = [s - blocks.SOURCE_OHM * i for s, i in zip(source, current)]
+        waveforms.update({f"v(IN{side}_SRC)": source, f"v(IN{side})": pin, f"v(TOP{side})": top})
+    return waveforms
+
+
+def test_ramp_gives_resistance_and_plate():
+    ron_p, ron_n, plate_p, plate_n = blocks.sampler_parameters(ramp_run(1500.0, 3.8e-12))
+    assert ron_p[20] == pytest.approx(1500.0, rel=1e-3)
+    assert ron_n[0] == pytest.approx(1500.0, rel=1e-3)
+    assert plate_p == pytest.approx(3.8e-12, rel=1e-3)
+    assert plate_n == pytest.approx(3.8e-12, rel=1e-3)
+
+
+def test_ramp_that_never_reaches_a_level_fails():
+    waveforms = ramp_run(1500.0, 3.8e-12, end=0.6e-6)
+    with pytest.raises(WaveformError, match="crosses"):
+        blocks.sampler_parameters(waveforms)
+
+
+def test_dac_shares_and_a_wrong_way_move():
+    plan, moves = blocks.move_plan(1.2)
+    assert "VPA4" in plan and "VNB0" in plan
+    time = [index * 1e-9 for index in range(1000, 1601)]
+    top_p, top_n = [0.5] * len(time), [0.5] * len(time)
+    for number, (p_half, n_half, direction) in enumerate(moves):
+        weight = 2 ** int(p_half[-1]) / 64
+        instant = blocks.MOVE_FIRST + number * blocks.MOVE_SPACING
+        for index, now in enumerate(time):
+            if now > instant:
+                top_p[index] += direction * weight * (1.1 if p_half == "pa4" else 1.0)
+                top_n[index] -= direction * weight
+    waveforms = {"time": time, "v(TOPP)": top_p, "v(TOPN)": top_n, "v(VREF)": [1.0] * len(time)}
+    shares = blocks.dac_parameters(waveforms, moves)
+    assert shares["pa4"] == pytest.approx(1.1 * 16 / 64)
+    assert shares["nb4"] == pytest.approx(16 / 64)
+    assert shares["na0"] == pytest.approx(1 / 64)
+    waveforms["v(TOPN)"] = [1 - value for value in top_n]
+    with pytest.raises(WaveformError, match="wrong way"):
+        blocks.dac_parameters(waveforms, moves)
+
+
+def test_flip_between_two_points():
+    assert blocks.flip_between(1e-3, 20e-3, 3e-3, -20e-3) == pytest.approx(2e-3)
+    assert blocks.flip_between(1e-3, 30e-3, 3e-3, -10e-3) == pytest.approx(2.5e-3)
+    with pytest.raises(WaveformError, match="does not fall"):
+        blocks.flip_between(1e-3, -20e-3, 3e-3, 20e-3)
+    with pytest.raises(WaveformError, match="not in order"):
+        blocks.flip_between(3e-3, 20e-3, 1e-3, -20e-3)
+
+
+def test_difference_read_where_the_mean_falls_through_the_level():
+    time = [index * 1e-9 for index in range(40)]
+    first = [1.2 - 0.05 * index for index in range(40)]
+    second = [1.2 - 0.04 * index for index in range(40)]
+    # mean 1.2 - 0.045 t falls through 0.6 at t = 13.33 ns, where first - second = -0.1333
+    assert blocks.difference_at_level(time, first, second, 0, 40e-9, 0.6) == pytest.approx(-0.13333, rel=1e-3)
+    assert blocks.difference_at_level(time, second, first, 0, 40e-9, 0.6) == pytest.approx(0.13333, rel=1e-3)
+    with pytest.raises(WaveformError, match="no fall"):
+        blocks.difference_at_level(time, first, second, 0, 10e-9, 0.6)
+
+
+def test_slot_sources_set_trim_bits_and_inputs():
+    text, stop = blocks.slot_sources([(0, 0, 0.0), (5, 0, 4e-3), (0, 17, -6e-3)], 1.2)
+    assert stop == pytest.approx(blocks.SLOT_CLOCK + 3 * blocks.SLOT)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    # code 5 sets bits 2 and 0 in the second slot, from 112.5 ns, and clears them in the third
+    assert "1.13500e-07 1.2" in lines["vtp2"] and lines["vtp2"].endswith("1.76000e-07 0)")
+    assert " 1.2 " not in lines["vtp1"]
+    assert lines["vtn4"].rstrip(")").endswith("1.2")
+    assert "0.502" in lines["vinp"] and "0.498" in lines["vinn"]
