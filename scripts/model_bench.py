@@ -35,6 +35,7 @@ FIRST_SPAN = 3e-3
 SECOND_SPAN = 0.6e-3
 FINE_PASSES = 3
 SMALL_CODES = 7
+LEAD_SLOTS = 2
 
 
 class BenchError(Exception):
@@ -138,7 +139,10 @@ def run_dac(settings):
 
 def comparator_slots(settings, name, slots, latch):
     """Run one slot deck and return each slot's metric."""
+    # Two lead-in slots repeat the first one and are not read, because the plates and VCM are
+    # still settling from power-up during the first decisions.
     folder = settings["folder"]
+    slots = [slots[0]] * LEAD_SLOTS + list(slots)
     sources, stop = blocks.slot_sources(slots, settings["vdd"])
     path = os.path.join(folder, f"{name}_slots.spice")
     with open(path, "w") as handle:
@@ -147,7 +151,7 @@ def comparator_slots(settings, name, slots, latch):
                     RELTOL="1e-4" if latch else "1e-3")
     deck = deck.replace("comp_slots.dat", f"{name}.dat")
     run_ngspice(folder, name, deck)
-    return blocks.slot_metrics(waveforms(folder, name), len(slots), latch)
+    return blocks.slot_metrics(waveforms(folder, name), len(slots), latch)[LEAD_SLOTS:]
 
 
 def coarse_flips(settings, codes):
