@@ -26,16 +26,14 @@ SIGNAL_BIN = 509
 SETTLING_CONVERSIONS = 6
 AMPLITUDE = 0.98                        # V differential peak, 0.18 dB under full scale
 
-# COMPARATOR PASSES
-# The first pass reads the integration nodes at a guess of 1.25 mV a code, within their linear
-# range at every corner. The second pass reads the latch 0.6 mV either side of the first
-# pass's estimate, where the latch is still linear.
+# COMPARATOR STAGES
+# The latch is read code by code in five stages of growing code, each stage's estimates
+# fitted to the codes read before it (model_blocks.predict_flip). A stage ends when every code
+# is bracketed (model_blocks.next_read), after FINE_PASSES passes at most.
+STAGES = [(0, 1), (2, 4), (5, 9), (10, 17), (18, 31)]
 GUESS_STEP = 1.25e-3
-FIRST_SPAN = 3e-3
-SECOND_SPAN = 0.6e-3
-FINE_PASSES = 3
-SMALL_CODES = 7
-LEAD_SLOTS = 2
+FINE_PASSES = 6
+LEAD_SLOTS = 1
 
 
 class BenchError(Exception):
@@ -84,6 +82,12 @@ CPU_SECONDS = {}
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def command_seconds():
+    """CPU time of this command and every process it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_seconds()
 
 
 def run_ngspice(folder, name, deck):
@@ -137,101 +141,61 @@ def run_dac(settings):
     return blocks.dac_parameters(waveforms(folder, "dac_caps"), moves)
 
 
-def comparator_slots(settings, name, slots, latch):
-    """Run one slot deck and return each slot's metric."""
-    # Two lead-in slots repeat the first one and are not read, because the plates and VCM are
-    # still settling from power-up during the first decisions.
+def comparator_slots(settings, name, slots):
+    """Run one slot deck and return each slot's latch metric."""
+    # A lead-in slot repeats the first one and is not read, because the plates and VCM are
+    # still settling from power-up during the first decision.
     folder = settings["folder"]
     slots = [slots[0]] * LEAD_SLOTS + list(slots)
     sources, stop = blocks.slot_sources(slots, settings["vdd"])
     path = os.path.join(folder, f"{name}_slots.spice")
     with open(path, "w") as handle:
         handle.write(sources)
-    deck = template("comp_slots", settings, SLOTS=path, STOP=f"{stop * 1e9:.1f}n",
-                    RELTOL="1e-4" if latch else "1e-3")
+    deck = template("comp_slots", settings, SLOTS=path, STOP=f"{stop * 1e9:.1f}n")
     deck = deck.replace("comp_slots.dat", f"{name}.dat")
     run_ngspice(folder, name, deck)
-    return blocks.slot_metrics(waveforms(folder, name), len(slots), latch)[LEAD_SLOTS:]
+    return blocks.slot_metrics(waveforms(folder, name), len(slots))[LEAD_SLOTS:]
 
 
-def coarse_flips(settings, codes):
-    """Flip point of every code from one decision, with the integration gain from two.
-
-    The gain is taken from two points at zero trim and at code 31 of each side, and is
-    interpolated in the code between them. It stays within a few percent over the codes.
-    """
-    ends = [(0, 0), (31, 0), (0, 31)]
-    guess = {code: GUESS_STEP * (code[0] - code[1]) for code in codes}
-    slots = []
-    for code in ends:
-        slots += [(*code, guess[code] - FIRST_SPAN), (*code, guess[code] + FIRST_SPAN)]
-    slots += [(*code, guess[code]) for code in codes if code not in ends]
-    metrics = dict(zip(range(len(slots)), comparator_slots(settings, "comp_coarse", slots, False)))
-
-    gains, flips = {}, {}
-    for number, code in enumerate(ends):
-        low, high = slots[2 * number][2], slots[2 * number + 1][2]
-        gains[code] = (metrics[2 * number] - metrics[2 * number + 1]) / (high - low)
-        flips[code] = blocks.flip_between(low, metrics[2 * number], high, metrics[2 * number + 1])
-    for number in range(2 * len(ends), len(slots)):
-        trim_p, trim_n, level = slots[number]
-        end = (31, 0) if trim_p else (0, 31)
-        share = max(trim_p, trim_n) / 31
-        gain = (1 - share) * gains[(0, 0)] + share * gains[end]
-        if gain <= 0:
-            raise BenchError(f"the integration metric does not fall with the input at trim {end}")
-        flips[(trim_p, trim_n)] = level + metrics[number] / gain
-    return flips
-
-
-def fine_flips(settings, name, centres):
-    """Flip point of every code from two latch readings either side of its estimate.
-
-    The integration nodes see less of the trim than the decision does at ss_cold, so a coarse
-    estimate can miss by more than the latch's linear range. A code whose flip point falls
-    outside its two points is read again about the extrapolated one, FINE_PASSES times at most.
-    """
-    flips, pending = {}, dict(centres)
+def search_flips(settings, name, centres, first_span):
+    """Flip point of every code from pairs of latch readings, moved until they bracket it."""
+    flips, readings = {}, {code: [] for code in centres}
+    pending = {code: (centre, first_span) for code, centre in centres.items()}
     for number_of_pass in range(FINE_PASSES):
         slots = []
-        for (trim_p, trim_n), centre in pending.items():
-            slots += [(trim_p, trim_n, centre - SECOND_SPAN), (trim_p, trim_n, centre + SECOND_SPAN)]
-        metrics = comparator_slots(settings, f"{name}{number_of_pass}", slots, True)
-        missed = {}
+        for (trim_p, trim_n), (centre, span) in pending.items():
+            slots += [(trim_p, trim_n, centre - span), (trim_p, trim_n, centre + span)]
+        metrics = comparator_slots(settings, f"{name}{number_of_pass}", slots)
+        again = {}
         for number, code in enumerate(pending):
-            low, high = slots[2 * number][2], slots[2 * number + 1][2]
-            flip = blocks.flip_between(low, metrics[2 * number], high, metrics[2 * number + 1])
-            if low <= flip <= high:
+            readings[code] += [(slots[2 * number][2], metrics[2 * number]),
+                               (slots[2 * number + 1][2], metrics[2 * number + 1])]
+            flip, read = blocks.next_read(readings[code], settings["vdd"])
+            if read is None:
                 flips[code] = flip
             else:
-                missed[code] = flip
-        if not missed:
+                again[code] = read
+        if not again:
             return flips
-        pending = missed
+        pending = again
     raise BenchError("the flip points of trim " + ", ".join(str(code) for code in pending)
-                     + f" stay outside their points after {FINE_PASSES} passes")
+                     + f" are not bracketed after {FINE_PASSES} passes")
 
 
 def run_comparator(settings):
-    """Flip points at zero trim and at every code of each side.
-
-    The small codes are read first. The ratio of their latch to their coarse shifts, side by
-    side, then scales the coarse estimates of the larger codes before those are read.
-    """
-    codes = [(0, 0)] + [(code, 0) for code in range(1, 32)] + [(0, code) for code in range(1, 32)]
-    coarse = coarse_flips(settings, codes)
-    small = [code for code in codes if max(code) <= SMALL_CODES]
-    flips = fine_flips(settings, "comp_small", {code: coarse[code] for code in small})
-
-    centres = {}
-    for side in (0, 1):
-        pairs = [(coarse[code] - coarse[(0, 0)], flips[code] - flips[(0, 0)])
-                 for code in small if code[side] > 0]
-        ratio = sum(a * b for a, b in pairs) / sum(a * a for a, _ in pairs)
+    """Flip points at zero trim and at every code of each side, read by the latch."""
+    flips = {}
+    for number, (first, last) in enumerate(STAGES):
+        codes = [(0, 0)] if first == 0 else []
+        codes += [(code, 0) for code in range(max(first, 1), last + 1)]
+        codes += [(0, code) for code in range(max(first, 1), last + 1)]
+        centres = {}
         for code in codes:
-            if code[side] > SMALL_CODES:
-                centres[code] = flips[(0, 0)] + ratio * (coarse[code] - coarse[(0, 0)])
-    flips.update(fine_flips(settings, "comp_large", centres))
+            side = 0 if code[0] else 1
+            known = {trim[side]: flip for trim, flip in flips.items() if trim[1 - side] == 0}
+            centres[code] = blocks.predict_flip(known, code[side], 1 if side == 0 else -1, GUESS_STEP)
+        span = blocks.WIDE_SPAN if first == 0 else blocks.NARROW_SPAN
+        flips.update(search_flips(settings, f"comp_stage{number}_", centres, span))
     return flips
 
 
@@ -364,6 +328,7 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, seconds in CPU_SECONDS.items():
         print(f"cpu_{name}_s = {seconds:.3g}")
+    print(f"cpu_command_s = {command_seconds():.3g}")
     return 0
 
 

@@ -29,8 +29,17 @@ SLOT = 62.5e-9
 SLOT_CHANGE = 50e-9
 SLOT_CLOCK = 82.5e-9
 SLOT_EVALUATION = 31e-9
-INTEGRATION_LEVEL = 0.5
 LATCH_LEVEL = 0.9
+
+# LATCH SEARCH
+# The latch metric saturates near 9 % of VDD and is linear to a few percent up to about 4 %.
+# Its gain is 25 mV/mV at ff_hot and three to four times that at tt, so a bracket is
+# interpolated when both readings are in that range or lie NARROW_SPAN either side of it. A code
+# whose readings all lie on one side moves on by JUMP, doubled on every such pass.
+WIDE_SPAN = 1.5e-3
+NARROW_SPAN = 0.6e-3
+LINEAR_SHARE = 0.04
+JUMP = 1.2e-3
 
 
 def mean(values):
@@ -168,17 +177,17 @@ def difference_at_level(time, first, second, start, end, level):
     raise WaveformError(f"no fall through {level:.3f} V between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
 
 
-def slot_metrics(waveforms, count, latch):
-    """Per slot, the integration nodes' (latch False) or latch outputs' (True) difference."""
+def slot_metrics(waveforms, count):
+    """Per slot, the latch outputs' difference where their mean falls through LATCH_LEVEL."""
     time = column(waveforms, "time")
     vdd = column(waveforms, "v(vdd)")[-1]
-    first = column(waveforms, "v(xdut.xp)" if latch else "v(xdut.dp)")
-    second = column(waveforms, "v(xdut.xn)" if latch else "v(xdut.dn)")
-    level = (LATCH_LEVEL if latch else INTEGRATION_LEVEL) * vdd
+    first = column(waveforms, "v(xdut.xp)")
+    second = column(waveforms, "v(xdut.xn)")
     metrics = []
     for number in range(count):
         start = SLOT_CLOCK + number * SLOT
-        metrics.append(difference_at_level(time, first, second, start, start + SLOT_EVALUATION, level))
+        metrics.append(difference_at_level(time, first, second, start, start + SLOT_EVALUATION,
+                                           LATCH_LEVEL * vdd))
     return metrics
 
 
@@ -190,3 +199,90 @@ def flip_between(low, metric_low, high, metric_high):
         raise WaveformError(f"the metric does not fall with the input between {low * 1e3:.3f} and "
                             f"{high * 1e3:.3f} mV ({metric_low:.4g} to {metric_high:.4g})")
     return low + metric_low * (high - low) / (metric_low - metric_high)
+
+
+def bracket(readings):
+    """The closest readings either side of the flip point, or None if they are not both there."""
+    below = [reading for reading in readings if reading[1] > 0]
+    above = [reading for reading in readings if reading[1] <= 0]
+    if not below or not above:
+        return None
+    return max(below), min(above)
+
+
+def next_read(readings, vdd):
+    """The flip point from a code's latch readings, or the (centre, span) of its next pair.
+
+    readings are (input, metric) pairs, a pair a pass, in the order read. Returns (flip, None)
+    when they settle the flip point and (None, (centre, span)) when they do not. Near the flip
+    point a reading can depend on the decision before it by a few tenths of a mV. Readings of
+    earlier passes that disagree with the last pair then give way to it, or the next pair is
+    read between the two that disagree.
+    """
+    if len(readings) < 2 or len(readings) % 2:
+        raise WaveformError(f"{len(readings)} readings, not whole pairs")
+    (low, metric_low), (high, metric_high) = sorted(readings[-2:])
+    if not high > low:
+        raise WaveformError(f"points {low * 1e3:.3f} and {high * 1e3:.3f} mV are not in order")
+    linear = LINEAR_SHARE * vdd
+    if metric_high > 0 > metric_low:
+        # Two readings that disagree in this order lie close to the flip point on either side.
+        if max(metric_high, -metric_low) > 2 * linear:
+            raise WaveformError(f"the latch metric rises with the input between "
+                                f"{low * 1e3:.3f} and {high * 1e3:.3f} mV")
+        middle = (low + high) / 2
+        if high - low <= 2.01 * NARROW_SPAN:
+            return middle, None
+        return None, (middle, NARROW_SPAN)
+    found = bracket(readings)
+    if found and not found[1][0] > found[0][0]:
+        disagreeing = found
+        found = bracket(readings[-2:])
+        if not found:
+            return None, ((disagreeing[0][0] + disagreeing[1][0]) / 2, NARROW_SPAN)
+
+    if found:
+        (low, metric_low), (high, metric_high) = found
+        flip = low + metric_low * (high - low) / (metric_low - metric_high)
+        if max(metric_low, -metric_high) <= linear or high - low <= 2.01 * NARROW_SPAN:
+            return flip, None
+        return None, (flip, NARROW_SPAN)
+
+    # All readings on one side: a positive metric lies below the flip point.
+    up = metric_low > 0
+    nearest = max(readings)[0] if up else min(readings)[0]
+    jump = JUMP * 2 ** (len(readings) // 2 - 1)
+    limit = nearest + jump if up else nearest - jump
+    if metric_low > metric_high and max(abs(metric_low), abs(metric_high)) < 2 * linear:
+        target = low + metric_low * (high - low) / (metric_low - metric_high)
+        return None, ((min(target, limit) if up else max(target, limit)), NARROW_SPAN)
+    return None, (limit, jump / 2)
+
+
+def predict_flip(known, code, sign, guess_step):
+    """Flip point of code on one side from the side's codes already read.
+
+    known maps codes (0 included) to flip points. The shift from code 0 is fitted as
+    code / (a + b code) with b >= 0, the compression of a load-capacitor trim, over every known
+    code above zero; with one such code the shift is taken as proportional, and with none as
+    guess_step a code. sign is +1 for the P array and -1 for the N array.
+    """
+    if 0 not in known:
+        return sign * guess_step * code
+    offset = known[0]
+    points = [(number, sign * (flip - offset)) for number, flip in known.items() if number > 0]
+    points = [(number, shift) for number, shift in points if shift > 0]
+    if not points:
+        return offset + sign * guess_step * code
+    if len(points) == 1:
+        number, shift = points[0]
+        return offset + sign * shift * code / number
+    ratios = [(number, number / shift) for number, shift in points]
+    count = len(ratios)
+    mean_code = sum(number for number, _ in ratios) / count
+    mean_ratio = sum(ratio for _, ratio in ratios) / count
+    spread = sum((number - mean_code) ** 2 for number, _ in ratios)
+    slope = sum((number - mean_code) * (ratio - mean_ratio) for number, ratio in ratios) / spread
+    # A load-capacitor trim only compresses, so the fit is kept from expanding.
+    denominator = mean_ratio + max(slope, 0.0) * (code - mean_code)
+    return offset + sign * code / denominator

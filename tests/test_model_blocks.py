@@ -83,3 +83,103 @@ def test_slot_sources_set_trim_bits_and_inputs():
     assert " 1.2 " not in lines["vtp1"]
     assert lines["vtn4"].rstrip(")").endswith("1.2")
     assert "0.502" in lines["vinp"] and "0.498" in lines["vinn"]
+
+
+def pair(low, metric_low, high, metric_high):
+    return [(low, metric_low), (high, metric_high)]
+
+
+def test_next_read_accepts_a_linear_bracket():
+    flip, read = blocks.next_read(pair(1e-3, 20e-3, 3e-3, -20e-3), 1.2)
+    assert read is None
+    assert flip == pytest.approx(2e-3)
+    flip, read = blocks.next_read(pair(1e-3, 30e-3, 3e-3, -10e-3), 1.2)
+    assert flip == pytest.approx(2.5e-3)
+
+
+def test_next_read_narrows_a_bracket_that_reaches_saturation():
+    flip, read = blocks.next_read(pair(1e-3, 20e-3, 3e-3, -100e-3), 1.2)
+    assert flip is None
+    assert read == pytest.approx((1e-3 + 2e-3 / 6, blocks.NARROW_SPAN))
+    flip, read = blocks.next_read(pair(1e-3, 20e-3, 1e-3 + 2 * blocks.NARROW_SPAN, -100e-3), 1.2)
+    assert read is None
+    assert flip == pytest.approx(1e-3 + 2 * blocks.NARROW_SPAN / 6)
+
+
+def test_next_read_brackets_across_passes():
+    # the first pair lies above the flip point, the second below it
+    readings = pair(-8.5e-3, -36e-3, -5.5e-3, -97e-3) + pair(-13e-3, 110e-3, -10e-3, 30e-3)
+    flip, read = blocks.next_read(readings, 1.2)
+    assert read is None
+    assert flip == pytest.approx(-10e-3 + 1.5e-3 * 30 / 66)
+    flip, read = blocks.next_read(readings[2:] + readings[:2], 1.2)
+    assert flip == pytest.approx(-10e-3 + 1.5e-3 * 30 / 66)
+
+
+def test_next_read_follows_the_metric_toward_the_flip_point():
+    # both below the flip point: extrapolate upward from the falling metric
+    flip, read = blocks.next_read(pair(1e-3, 40e-3, 2e-3, 20e-3), 1.2)
+    assert flip is None
+    assert read == pytest.approx((3e-3, blocks.NARROW_SPAN))
+    # both above it: downward
+    flip, read = blocks.next_read(pair(1e-3, -20e-3, 2e-3, -40e-3), 1.2)
+    assert read == pytest.approx((0.0, blocks.NARROW_SPAN))
+
+
+def test_next_read_jumps_past_saturated_readings():
+    flip, read = blocks.next_read(pair(1e-3, 110e-3, 2e-3, 105e-3), 1.2)
+    assert read == pytest.approx((2e-3 + blocks.JUMP, blocks.JUMP / 2))
+    flip, read = blocks.next_read(pair(1e-3, -105e-3, 2e-3, -110e-3), 1.2)
+    assert read == pytest.approx((1e-3 - blocks.JUMP, blocks.JUMP / 2))
+    # a metric that rises with the input on one side gives no extrapolation, only the jump
+    flip, read = blocks.next_read(pair(1e-3, 20e-3, 2e-3, 40e-3), 1.2)
+    assert read == pytest.approx((2e-3 + blocks.JUMP, blocks.JUMP / 2))
+    # the jump doubles on the second pass that stays on one side
+    readings = pair(1e-3, 110e-3, 2e-3, 105e-3) + pair(3.5e-3, 108e-3, 6.5e-3, 104e-3)
+    flip, read = blocks.next_read(readings, 1.2)
+    assert read == pytest.approx((6.5e-3 + 2 * blocks.JUMP, blocks.JUMP))
+
+
+def test_next_read_settles_readings_that_disagree():
+    # the last pair lies wholly below the flip point but above a reading that lay above it
+    readings = pair(34.9e-3, -7e-3, 36.1e-3, -84e-3) + pair(34.2e-3, 52e-3, 35.4e-3, 70e-3)
+    flip, read = blocks.next_read(readings, 1.2)
+    assert flip is None
+    assert read == pytest.approx(((34.9e-3 + 35.4e-3) / 2, blocks.NARROW_SPAN))
+    # a last pair that brackets the flip point wins over the earlier readings
+    readings = pair(35.0e-3, 80e-3, 36.1e-3, 60e-3) + pair(34.6e-3, 30e-3, 35.2e-3, -20e-3)
+    flip, read = blocks.next_read(readings, 1.2)
+    assert read is None
+    assert flip == pytest.approx(34.6e-3 + 0.6e-3 * 30 / 50)
+    # two close readings in rising order lie either side of the flip point
+    flip, read = blocks.next_read(pair(1e-3, -20e-3, 2e-3, 20e-3), 1.2)
+    assert read is None
+    assert flip == pytest.approx(1.5e-3)
+    flip, read = blocks.next_read(pair(1e-3, -20e-3, 3e-3, 20e-3), 1.2)
+    assert read == pytest.approx((2e-3, blocks.NARROW_SPAN))
+
+
+def test_next_read_rejects_bad_readings():
+    with pytest.raises(WaveformError, match="whole pairs"):
+        blocks.next_read([(1e-3, 20e-3)], 1.2)
+    with pytest.raises(WaveformError, match="rises"):
+        blocks.next_read(pair(1e-3, -110e-3, 3e-3, 110e-3), 1.2)
+    with pytest.raises(WaveformError, match="not in order"):
+        blocks.next_read(pair(3e-3, 20e-3, 3e-3, -20e-3), 1.2)
+
+
+def test_predict_flip_from_a_compressed_trim():
+    def flip(code):
+        return 0.5e-3 + 2e-3 * code / (1 + code / 60)
+
+    known = {code: flip(code) for code in range(8)}
+    assert blocks.predict_flip(known, 31, 1, 1.25e-3) == pytest.approx(flip(31), rel=1e-6)
+    mirrored = {code: 1e-3 - value for code, value in known.items()}
+    assert blocks.predict_flip(mirrored, 31, -1, 1.25e-3) == pytest.approx(1e-3 - flip(31), rel=1e-6)
+
+
+def test_predict_flip_with_few_codes_known():
+    assert blocks.predict_flip({}, 2, -1, 1.25e-3) == pytest.approx(-2.5e-3)
+    assert blocks.predict_flip({0: 1e-3}, 2, 1, 1.25e-3) == pytest.approx(3.5e-3)
+    assert blocks.predict_flip({0: 1e-3, 1: 3e-3}, 3, 1, 1.25e-3) == pytest.approx(7e-3)
+    assert blocks.predict_flip({0: 1e-3, 1: -1e-3}, 3, -1, 1.25e-3) == pytest.approx(-5e-3)

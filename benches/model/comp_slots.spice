@@ -42,14 +42,15 @@ xbufn cmpn 0 0 vdd vdd cmpn_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-* The latch outputs are read 0.6 mV from the flip point, which needs the tighter relative
-* tolerance. The integration nodes are read at 3 mV and more, where the default one does.
-option reltol=@RELTOL@
-save v(vdd) v(clkc) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn)
-tran 0.1n @STOP@ 0 0.5n
+* The latch outputs are read within a few mV of the flip point, which needs the tighter
+* relative tolerance. Steps of up to 2 ns between decisions moved the readings by about
+* 0.1 mV against 0.5 ns at ff_hot.
+option reltol=1e-4
+save v(vdd) v(xdut.xp) v(xdut.xn)
+tran 0.1n @STOP@ 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata comp_slots.dat v(vdd) v(clkc) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn)
+wrdata comp_slots.dat v(vdd) v(xdut.xp) v(xdut.xn)
 .endc
 
 .end
