@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 COSIM_LIB := build/cosim/sar_logic_cosim.so
 RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim layout picture typical blocks crossings yield test unit signoff clean
+.PHONY: all cosim layout picture typical blocks crossings yield nyquist test unit signoff clean
 
 all: cosim layout
 
@@ -47,7 +47,7 @@ blocks: layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # RECORDS OUTSIDE CI
-# Both write a committed record in doc/, failures too.
+# Each writes a committed record in doc/, failures too.
 CROSSINGS := benches/crossings.toml
 YIELD_SAMPLES := 200
 YIELD_JOBS ?= 2
@@ -62,6 +62,14 @@ yield: cosim layout
 	$(PYTHON) scripts/records.py yield build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
 	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" \
 	    "$$(git rev-parse --short HEAD)" > doc/yield.rst
+
+# The transistor record runs for about 15 minutes on one core, the model beside it.
+NYQUIST := benches/nyquist.toml
+
+nyquist: cosim layout
+	-signoff run -j 2 $(NYQUIST)
+	$(PYTHON) scripts/records.py nyquist build/signoff/nyquist/spec/values.csv \
+	    "signoff run $(NYQUIST)" "$$(git rev-parse --short HEAD)" > doc/nyquist.rst
 
 # TESTS
 unit:

@@ -1,4 +1,4 @@
-"""Recorded runs outside CI: the crossings table and the calibration yield, from the sign-off command's values.csv."""
+"""Recorded runs outside CI: the crossings table, the calibration yield and the Nyquist record, from the sign-off command's values.csv."""
 
 import csv
 import math
@@ -124,11 +124,41 @@ def yield_record(rows, samples, command, commit):
     return "\n".join(out) + "\n"
 
 
+NYQUIST_ROWS = {
+    "sndr_transistors": ("Whole converter on transistors", "64 conversions, 31 cycles"),
+    "sndr_model": ("Real-number model", "1024 conversions, 509 cycles"),
+}
+
+
+def nyquist_record(rows, command, commit):
+    """Both SNDR figures of the Nyquist record at ss_cold; a figure that is missing fails."""
+    found = {row["row"]: row for row in rows if row["row"] in NYQUIST_ROWS}
+    missing = [name for name in NYQUIST_ROWS if name not in found]
+    if missing:
+        raise RecordError("the values hold no row " + ", ".join(missing))
+    lines = []
+    for name, (record, length) in NYQUIST_ROWS.items():
+        row = found[name]
+        lines.append((record, length, row["where"], number(row["value"]), row["netlist"]))
+    out = ["Nyquist record at ss_cold", "=========================", "",
+           "The whole converter on transistors converts a short coherent sine near Nyquist, and the",
+           "model, with parameters from its own block runs at the same corner, a long one. Both sines",
+           "are 0.98 of full scale. The transistor record holds only 64 conversions, so its figure",
+           "is a rougher estimate than the model's.", "",
+           f"Made outside CI at commit {commit} by this command, from its values file:", "", "::", "",
+           f"   {command}", ""]
+    out += table(("Record", "Length", "Corner", "SNDR (dB)", "Netlist"), lines)
+    return "\n".join(out) + "\n"
+
+
 def main(arguments):
-    """records.py crossings VALUES COMMAND COMMIT, or records.py yield VALUES SAMPLES COMMAND COMMIT."""
+    """records.py crossings VALUES COMMAND COMMIT, records.py yield VALUES SAMPLES COMMAND COMMIT,
+    or records.py nyquist VALUES COMMAND COMMIT."""
     try:
         if len(arguments) == 5 and arguments[1] == "crossings":
             sys.stdout.write(crossings_record(read_values(arguments[2]), arguments[3], arguments[4]))
+        elif len(arguments) == 5 and arguments[1] == "nyquist":
+            sys.stdout.write(nyquist_record(read_values(arguments[2]), arguments[3], arguments[4]))
         elif len(arguments) == 6 and arguments[1] == "yield":
             sys.stdout.write(yield_record(read_values(arguments[2]), int(arguments[3]), arguments[4],
                                           arguments[5]))

@@ -117,3 +117,34 @@ def test_main_writes_the_yield_record(tmp_path, capsys):
     assert "Calibrated within 6 mV" in out and "Calibrated within 3 mV" in out
     line = next(line for line in out.splitlines() if line.startswith("Calibrated within 3 mV"))
     assert line.split()[-1] == "2"
+
+
+NYQUIST_VALUES = ("sndr_transistors,ss_cold,36.4,dB,schematic\n"
+                  "sndr_model,ss_cold,37.2,dB,schematic\n")
+
+
+def test_nyquist_record_holds_both_figures(tmp_path):
+    text = records.nyquist_record(records.read_values(values(tmp_path, NYQUIST_VALUES)),
+                                  "signoff run benches/nyquist.toml", "abc1234")
+    lines = text.splitlines()
+    transistors = next(line for line in lines if line.startswith("Whole converter"))
+    model = next(line for line in lines if line.startswith("Real-number model"))
+    assert "36.4" in transistors and "37.2" not in transistors
+    assert "37.2" in model and "ss_cold" in model
+    assert "abc1234" in text
+
+
+def test_nyquist_record_in_either_order_and_unmeasured(tmp_path):
+    swapped = "".join(reversed(NYQUIST_VALUES.splitlines(keepends=True)))
+    text = records.nyquist_record(records.read_values(values(tmp_path, swapped)), "command", "abc")
+    transistors = next(line for line in text.splitlines() if line.startswith("Whole converter"))
+    assert "36.4" in transistors
+    rows = records.read_values(values(tmp_path, "sndr_transistors,ss_cold,,dB,schematic\n"
+                                                "sndr_model,ss_cold,37.2,dB,schematic\n"))
+    assert "not measured" in records.nyquist_record(rows, "command", "abc")
+
+
+def test_nyquist_record_without_a_figure_fails(tmp_path):
+    rows = records.read_values(values(tmp_path, "sndr_model,ss_cold,37.2,dB,schematic\n"))
+    with pytest.raises(RecordError, match="sndr_transistors"):
+        records.nyquist_record(rows, "command", "abc")
