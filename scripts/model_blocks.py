@@ -33,7 +33,7 @@ LATCH_LEVEL = 0.9
 
 # LATCH SEARCH
 # The latch metric saturates near 9 % of VDD and is linear to a few percent up to about 4 %.
-# Its gain is 25 mV/mV at ff_hot and three to four times that at tt, so a bracket is
+# Its gain is 25 mV/mV at ff_hot and two to four times that at tt, so a bracket is
 # interpolated when both readings are in that range or lie NARROW_SPAN either side of it. A code
 # whose readings all lie on one side moves on by JUMP, doubled on every such pass.
 WIDE_SPAN = 1.5e-3
