@@ -33,8 +33,8 @@ LATCH_LEVEL = 0.9
 
 # LATCH SEARCH
 # The latch metric saturates near 9 % of VDD and is linear to a few percent up to about 4 %.
-# Its gain is 25 mV/mV at ff_hot and two to four times that at tt, so a bracket is
-# interpolated when both readings are in that range or lie NARROW_SPAN either side of it. A code
+# Its gain was 25 to 40 mV/mV in the runs at ff_hot and tt, so a bracket is interpolated when
+# both readings are in that range or lie NARROW_SPAN either side of it. A code
 # whose readings all lie on one side moves on by JUMP, doubled on every such pass.
 WIDE_SPAN = 1.5e-3
 NARROW_SPAN = 0.6e-3
@@ -191,16 +191,6 @@ def slot_metrics(waveforms, count):
     return metrics
 
 
-def flip_between(low, metric_low, high, metric_high):
-    """Input where a metric that falls with the input crosses zero, from two points."""
-    if not high > low:
-        raise WaveformError(f"points {low * 1e3:.3f} and {high * 1e3:.3f} mV are not in order")
-    if not metric_low > metric_high:
-        raise WaveformError(f"the metric does not fall with the input between {low * 1e3:.3f} and "
-                            f"{high * 1e3:.3f} mV ({metric_low:.4g} to {metric_high:.4g})")
-    return low + metric_low * (high - low) / (metric_low - metric_high)
-
-
 def bracket(readings):
     """The closest readings either side of the flip point, or None if they are not both there."""
     below = [reading for reading in readings if reading[1] > 0]
@@ -214,10 +204,10 @@ def next_read(readings, vdd):
     """The flip point from a code's latch readings, or the (centre, span) of its next pair.
 
     readings are (input, metric) pairs, a pair a pass, in the order read. Returns (flip, None)
-    when they settle the flip point and (None, (centre, span)) when they do not. Near the flip
-    point a reading can depend on the decision before it by a few tenths of a mV. Readings of
-    earlier passes that disagree with the last pair then give way to it, or the next pair is
-    read between the two that disagree.
+    when they settle the flip point and (None, (centre, span)) when they do not. Readings of
+    different passes can disagree by about 0.1 mV near the flip point. Earlier readings that
+    disagree with the last pair then give way to it, or the next pair is read between the two
+    that disagree.
     """
     if len(readings) < 2 or len(readings) % 2:
         raise WaveformError(f"{len(readings)} readings, not whole pairs")

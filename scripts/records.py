@@ -124,6 +124,30 @@ def yield_record(rows, samples, command, commit):
     return "\n".join(out) + "\n"
 
 
+NYQUIST_SAMPLES = 64
+NYQUIST_CYCLES = 31
+NYQUIST_AMPLITUDE = 0.98
+NYQUIST_PHASES = 50
+
+
+def ideal_spread(samples=NYQUIST_SAMPLES, cycles=NYQUIST_CYCLES, amplitude=NYQUIST_AMPLITUDE,
+                 phases=NYQUIST_PHASES):
+    """Lowest and highest SNDR of an ideal 6-bit quantiser on the record, over the sine's phase."""
+    figures = []
+    for step in range(phases):
+        phase = 2 * math.pi * step / phases / samples
+        codes = [min(63, max(0, math.floor(amplitude * math.sin(2 * math.pi * cycles * number / samples
+                                                                 + phase) * 32) + 32))
+                 for number in range(samples)]
+        mean = sum(codes) / samples
+        total = sum((code - mean) ** 2 for code in codes) / samples
+        signal = 2 * abs(sum(code * complex(math.cos(2 * math.pi * cycles * number / samples),
+                                            -math.sin(2 * math.pi * cycles * number / samples))
+                             for number, code in enumerate(codes)) / samples) ** 2
+        figures.append(10 * math.log10(signal / (total - signal)))
+    return min(figures), max(figures)
+
+
 NYQUIST_ROWS = {
     "sndr_transistors": ("Whole converter on transistors", "64 conversions, 31 cycles"),
     "sndr_model": ("Real-number model", "1024 conversions, 509 cycles"),
@@ -140,11 +164,17 @@ def nyquist_record(rows, command, commit):
     for name, (record, length) in NYQUIST_ROWS.items():
         row = found[name]
         lines.append((record, length, row["where"], number(row["value"]), row["netlist"]))
+    low, high = ideal_spread()
+    model_ideal, _ = ideal_spread(samples=1024, cycles=509, phases=1)
     out = ["Nyquist record at ss_cold", "=========================", "",
            "The whole converter on transistors converts a short coherent sine near Nyquist, and the",
            "model, with parameters from its own block runs at the same corner, a long one. Both sines",
-           "are 0.98 of full scale. The transistor record holds only 64 conversions, so its figure",
-           "is a rougher estimate than the model's.", "",
+           "are 0.98 of full scale, and the comparator is its extracted layout in both. The Netlist",
+           "column repeats the sign-off command's own label.", "",
+           f"The transistor record holds only {NYQUIST_SAMPLES} conversions. On such a record an ideal",
+           f"6-bit quantiser gives {low:.1f} to {high:.1f} dB, depending on the sine's phase, so the",
+           "transistor figure is compared with that range, and the model's with the",
+           f"{model_ideal:.1f} dB that an ideal quantiser gives on the model's record.", "",
            f"Made outside CI at commit {commit} by this command, from its values file:", "", "::", "",
            f"   {command}", ""]
     out += table(("Record", "Length", "Corner", "SNDR (dB)", "Netlist"), lines)

@@ -54,15 +54,6 @@ def test_dac_shares_and_a_wrong_way_move():
         blocks.dac_parameters(waveforms, moves)
 
 
-def test_flip_between_two_points():
-    assert blocks.flip_between(1e-3, 20e-3, 3e-3, -20e-3) == pytest.approx(2e-3)
-    assert blocks.flip_between(1e-3, 30e-3, 3e-3, -10e-3) == pytest.approx(2.5e-3)
-    with pytest.raises(WaveformError, match="does not fall"):
-        blocks.flip_between(1e-3, -20e-3, 3e-3, 20e-3)
-    with pytest.raises(WaveformError, match="not in order"):
-        blocks.flip_between(3e-3, 20e-3, 1e-3, -20e-3)
-
-
 def test_difference_read_where_the_mean_falls_through_the_level():
     time = [index * 1e-9 for index in range(40)]
     first = [1.2 - 0.05 * index for index in range(40)]

@@ -148,3 +148,12 @@ def test_nyquist_record_without_a_figure_fails(tmp_path):
     rows = records.read_values(values(tmp_path, "sndr_model,ss_cold,37.2,dB,schematic\n"))
     with pytest.raises(RecordError, match="sndr_transistors"):
         records.nyquist_record(rows, "command", "abc")
+
+
+def test_ideal_spread_of_the_short_record():
+    low, high = records.ideal_spread()
+    assert 35.5 < low < 36.5
+    assert 39.5 < high < 40.5
+    # a sine of half the amplitude reads about 6 dB lower at every phase
+    low5, high5 = records.ideal_spread(amplitude=0.49)
+    assert low5 < low - 4 and high5 < high - 4

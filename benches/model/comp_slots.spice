@@ -43,11 +43,11 @@ xbufn cmpn 0 0 vdd vdd cmpn_out sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 * The latch outputs are read within a few mV of the flip point, which needs the tighter
-* relative tolerance. Steps of up to 2 ns between decisions moved the readings by about
-* 0.1 mV against 0.5 ns at ff_hot.
+* relative tolerance. The step must stay at 0.5 ns or less, because at tt 1 ns and 2 ns moved
+* readings near the flip point by up to 1 mV and made them depend on the decision before.
 option reltol=1e-4
 save v(vdd) v(xdut.xp) v(xdut.xn)
-tran 0.1n @STOP@ 0 2n
+tran 0.1n @STOP@ 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata comp_slots.dat v(vdd) v(xdut.xp) v(xdut.xn)
