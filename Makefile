@@ -63,7 +63,7 @@ yield: cosim layout
 	    "signoff sim $(CONFIG) comp_offset --corner ss_cold --samples $(YIELD_SAMPLES)" \
 	    "$$(git rev-parse --short HEAD)" > doc/yield.rst
 
-# The transistor record runs for about 15 minutes on one core, the model beside it.
+# The transistor record runs for about 12 minutes on one core, the model beside it.
 NYQUIST := benches/nyquist.toml
 
 nyquist: cosim layout
