@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 COSIM_LIB := build/cosim/sar_logic_cosim.so
 RTL       := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim layout picture typical blocks crossings yield gate_level test unit signoff clean
+.PHONY: all cosim layout picture typical blocks crossings yield gate_level nyquist plots test unit signoff clean
 
 all: cosim layout
 
@@ -47,7 +47,7 @@ blocks: layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # RECORDS OUTSIDE CI
-# Both write a committed record in doc/, failures too.
+# Each writes a committed record in doc/, failures too.
 CROSSINGS := benches/crossings.toml
 YIELD_SAMPLES := 200
 YIELD_JOBS ?= 2
@@ -72,6 +72,21 @@ gate_level: layout
 	  echo "Made outside CI at commit $$(git rev-parse --short HEAD) by \`\`make gate_level\`\`, which runs:"; \
 	  echo; echo "::"; echo; echo "   signoff sim $(CONFIG) gate_level --corner ss_cold"; echo; \
 	  echo "Its output:"; echo; echo "::"; echo; sed 's/^/   /' build/gate_level/figures.txt; } > doc/gate_level.rst
+
+# The transistor record runs for about 12 minutes on one core, the model beside it.
+NYQUIST := benches/nyquist.toml
+
+nyquist: cosim layout
+	-signoff run -j 2 $(NYQUIST)
+	$(PYTHON) scripts/records.py nyquist build/signoff/nyquist/spec/values.csv \
+	    "signoff run $(NYQUIST)" "$$(git rev-parse --short HEAD)" > doc/nyquist.rst
+
+# DATASHEET PLOTS
+# Read from the last whole sign-off run (make signoff). Matplotlib serves these plots alone, so it
+# is installed here and not for CI.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/sar/spec doc
 
 # TESTS
 unit:
