@@ -239,6 +239,59 @@ Library name from vlnggen
    vlnggen names its library after a .v source and names a .sv build plainly .so.
    The Makefile renames it.
 
+Output budget against the DAC allowance
+   The plan gives the DAC 25 ns of the clock's high half, which leaves the logic
+   6.25 ns after the rising edge. At ss_n40C_1v28 the clock tree and flop alone
+   take 5.3 ns, and dac_na[2] missed by 4.3 ns. The DAC settles a trial in 9.4 ns
+   at ss_cold (cdac_settle), so the flow now requires the analog controls 12.5 ns
+   before the clock falls.
+
+Delay cells as port buffers
+   The flow's port buffers defaulted to clkdlybuf4s50_1 delay cells, which put
+   comp_clk 7.35 ns behind the falling clock edge. The buffers are now buf_2, and
+   the delay is 3.58 ns at ss_n40C_1v28.
+
+No gating check on the comparator clock
+   OpenSTA inferred no clock-gating check for the nor2b cell that forms comp_clk,
+   and the data checks that stand in for it were paired one period early. A
+   multicycle setting on the enable pin corrects the pairing. The glitch check
+   is then met by 0.20 ns at ff_n40C_1v95.
+
+Power bench accepted a skipped step
+   The first logic_power check accepted any code inside the first frame, so a
+   sequence that skipped a step passed. It now requires the first code just
+   after 1905.5 ns, the RTL's edge.
+
+Logic skips steps at ss_cold
+   On kit cells at 1.1 V and 0 C the step counter jumped from 4 to 7 in the
+   synthesised netlist, and the routed netlist gives frames 12 cycles apart. The
+   cause is being traced (listed).
+
+Model
+-----
+
+Integration-node estimates misled the trim search
+   The zero of dp - dn where their mean crosses VDD/2 is not the decision's flip
+   point. It was off by up to 2 mV at small trim codes and by about 35 % of the
+   shift at large codes, so at ff_hot the centres of the large codes fell where
+   the latch saturates. Every code is now read on the latch, in five stages, with
+   estimates fitted to the codes already read.
+
+Trim search oscillated
+   At tt two N-array codes bounced between a pair of readings above and a pair
+   below the flip point, because each pass used only its own pair. All readings
+   are kept, and the closest bracket across passes is used.
+
+Latch readings with a coarse time step
+   A 1 to 2 ns step ceiling moved the latch readings by up to about 1 mV at the
+   input against 0.25 ns, and made them look dependent on the previous decision.
+   0.5 ns stays within 0.1 mV and is kept.
+
+Sizing the model's circuit fault
+   With the model's parameters, one missing unit of the P-side weight-16 A half
+   costs 0.9 dB and two cost 3.1 dB, so neither fails the 33 dB row. The planted
+   fault leaves four units out, which gives 31.2 dB at tt and ss_cold.
+
 Benches
 -------
 
