@@ -25,7 +25,7 @@ RINN INN_SRC INN 1k
 .include @MOVES@
 
 * BLOCKS
-XBOOST VDDA 0 CLK VBOOST sar_boost
+XBOOST VDDA 0 CLK HIGH VBOOST sar_boost
 XSAMPLER VDDA 0 VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 XDAC VREF VDDA 0 TOPP TOPN PA4 PA3 PA2 PA1 PA0 PB4 PB3 PB2 PB1 PB0
 + NA4 NA3 NA2 NA1 NA0 NB4 NB3 NB2 NB1 NB0 sar_cdac

@@ -28,7 +28,7 @@ XBUF_LOW 0 0 0 VDDD VDDD LOW sky130_fd_sc_hd__buf_2
 
 * BLOCKS
 * DAC at mid and the comparator idle in conversion, as while the converter tracks.
-XBOOST VDDA 0 CLK VBOOST sar_boost
+XBOOST VDDA 0 CLK HIGH VBOOST sar_boost
 XSAMPLER VDDA 0 VBOOST INP INN TOPP TOPN SAMPLE sar_sampler
 XDAC VREF VDDA 0 TOPP TOPN
 + HIGH HIGH HIGH HIGH HIGH LOW LOW LOW LOW LOW
