@@ -30,7 +30,7 @@ CVALID VALID 0 10f
 CTW4 TRIM_WORD4 0 10f
 
 * First trim unit of the sign decision, on whichever side won.
-BTRIM TRIM_FIRST 0 V = max(v(xadc.l_tp4), v(xadc.l_tn4))
+BTRIM TRIM_FIRST 0 V = max(v(xadc.xcontrol.l_tp4), v(xadc.xcontrol.l_tn4))
 
 * First trial of a frame: PA4 falls for a positive sign and NA4 for a negative one.
 BTRIAL TRIAL 0 V = min(v(xadc.l_pa4), v(xadc.l_na4))
@@ -38,7 +38,7 @@ BTRIAL TRIAL 0 V = min(v(xadc.l_pa4), v(xadc.l_na4))
 .control
 set num_threads=1
 option klu
-save v(xadc.clk_in) v(xadc.l_sample) v(xadc.l_cal) v(xadc.l_clkc) v(xadc.l_clr) v(TRIAL)
+save v(xadc.xcontrol.clk_in) v(xadc.l_sample) v(xadc.xcontrol.l_cal) v(xadc.xcontrol.l_clkc) v(xadc.xcontrol.l_clr) v(TRIAL)
 + v(CAL_DONE) v(TRIM_FIRST) v(VALID) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDDA)
 tran 0.25n 3.45u 0 10n
 
@@ -47,13 +47,13 @@ tran 0.25n 3.45u 0 10n
 let vhalf = v(VDDA)[length(v(VDDA)) - 1] / 2
 let half_cycle = 31.25e-9
 
-meas tran t_clr when v(xadc.l_clr)=$&vhalf fall=1 td=621n
+meas tran t_clr when v(xadc.xcontrol.l_clr)=$&vhalf fall=1 td=621n
 meas tran t_trim when v(TRIM_FIRST)=$&vhalf rise=1 td=621n
-meas tran t_cal when v(xadc.l_cal)=$&vhalf fall=1 td=621n
+meas tran t_cal when v(xadc.xcontrol.l_cal)=$&vhalf fall=1 td=621n
 meas tran t_cal_done when v(CAL_DONE)=$&vhalf rise=1 td=621n
 meas tran t_sample when v(xadc.l_sample)=$&vhalf fall=1 td=$&t_cal_done
 meas tran t_trial when v(TRIAL)=$&vhalf fall=1 td=$&t_sample
-meas tran t_clkc when v(xadc.l_clkc)=$&vhalf rise=1 td=$&t_sample
+meas tran t_clkc when v(xadc.xcontrol.l_clkc)=$&vhalf rise=1 td=$&t_sample
 meas tran t_valid when v(VALID)=$&vhalf rise=1 td=$&t_sample
 
 let from_clr = t_clr - half_cycle
@@ -64,14 +64,14 @@ let from_sample = t_sample - half_cycle
 let from_trial = t_trial - half_cycle
 let from_clkc = t_clkc - half_cycle
 let from_valid = t_valid - half_cycle
-meas tran edge_clr when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_clr
-meas tran edge_trim when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_trim
-meas tran edge_cal when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_cal
-meas tran edge_cal_done when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_cal_done
-meas tran edge_sample when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_sample
-meas tran edge_trial when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_trial
-meas tran edge_clkc when v(xadc.clk_in)=$&vhalf fall=1 td=$&from_clkc
-meas tran edge_valid when v(xadc.clk_in)=$&vhalf rise=1 td=$&from_valid
+meas tran edge_clr when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_clr
+meas tran edge_trim when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_trim
+meas tran edge_cal when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_cal
+meas tran edge_cal_done when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_cal_done
+meas tran edge_sample when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_sample
+meas tran edge_trial when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_trial
+meas tran edge_clkc when v(xadc.xcontrol.clk_in)=$&vhalf fall=1 td=$&from_clkc
+meas tran edge_valid when v(xadc.xcontrol.clk_in)=$&vhalf rise=1 td=$&from_valid
 
 let delay_clr_ns = (t_clr - edge_clr) * 1e9
 let delay_trim_ns = (t_trim - edge_trim) * 1e9

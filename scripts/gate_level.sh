@@ -22,10 +22,11 @@ python3 scripts/logic_netlist.py "$work/sar_logic.json" "$kit/spice/sky130_fd_sc
     --ports "$(echo $ports)" --no-kit > "$work/sar_logic_cells.spice"
 
 # GATE-LEVEL TOP LEVEL
-# The top level is sar_adc with its co-simulation section, from "* LOGIC" to the output drivers,
-# replaced by the netlist. cal_done then drives the VCM switch's buffer straight.
+# The control view keeps its input cells and comparator drivers, and its co-simulation section,
+# from "* LOGIC CORE" to the comparator drivers, is replaced by the netlist. cal_done then drives
+# the VCM switch's buffer straight.
 awk '
-    /^\* LOGIC$/ { skipping = 1
+    /^\* LOGIC CORE$/ { skipping = 1
         print "* LOGIC ON KIT CELLS"
         print "XLOGIC CLK_IN RST_N_IN CMPP_IN TEST_IN TRIM_LOAD_IN"
         print "+ TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN"
@@ -36,7 +37,7 @@ awk '
         print "+ TRIM_WORD5 TRIM_WORD4 TRIM_WORD3 TRIM_WORD2 TRIM_WORD1 TRIM_WORD0 VDDD VSS sar_logic"
         print ""
         next }
-    /^\* LOGIC OUTPUT DRIVERS$/ { skipping = 0 }
+    /^\* COMPARATOR DRIVERS$/ { skipping = 0 }
     skipping { next }
     { sub(/^XOUT_VCM_OFF L_CAL_DONE /, "XOUT_VCM_OFF CAL_DONE "); print }
 ' circuits/sar_adc.spice > "$work/sar_adc_gates.spice"
