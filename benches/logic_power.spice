@@ -13,7 +13,11 @@ VDDD VDDD 0 PWL(0 0 100n {vdd})
 * decisions.
 VCLK CLK_SRC 0 PULSE(0 {vdd} 30n 1n 1n 30.25n 62.5n)
 RCLK CLK_SRC CLK 50
-VRST RST_SRC 0 PWL(0 0 220n 0 221n {vdd})
+
+* Reset is released 28.5 ns after a rising clock edge, as in the converter's benches. At ss_cold a
+* release 3.5 ns after the edge still lands inside that edge at the synchroniser and is taken one
+* cycle earlier than in the RTL's run.
+VRST RST_SRC 0 PWL(0 0 245n 0 246n {vdd})
 RRST RST_SRC RST_N 50
 VCMP CMP_SRC 0 PULSE(0 {vdd} 72n 1n 1n 61.5n 187.5n)
 RCMP CMP_SRC CMPP 50
@@ -100,7 +104,7 @@ CTW1 TRIM_WORD1 0 10f
 CTW0 TRIM_WORD0 0 10f
 
 * MEASURES
-* With reset released at 221 ns, frames start at 1030.5 ns and every microsecond after. Two are
+* With reset released at 246 ns, frames start at 1030.5 ns and every microsecond after. Two are
 * averaged, because the kit cells cost about a minute of CPU for every 1 us simulated.
 .save i(vlogic) i(vddd) v(valid) v(cal_done)
 .option klu
