@@ -40,7 +40,11 @@ set num_threads=1
 option klu
 save v(xadc.xcontrol.clk_in) v(xadc.l_sample) v(xadc.xcontrol.l_cal) v(xadc.xcontrol.l_clkc) v(xadc.xcontrol.l_clr) v(TRIAL)
 + v(CAL_DONE) v(TRIM_FIRST) v(VALID) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDDA)
-tran 0.25n 3.45u 0 10n
+
+* The step is held to 0.25 ns because the logic here is kit cells, not events. With steps of
+* several nanoseconds after a clock edge a flop's output follows its D input while clk is high,
+* and the step counter skips.
+tran 0.25n 3.45u 0 0.25n
 
 * CLOCK-TO-OUTPUT DELAYS
 * Each output's first change after its event, against the clock edge within half a cycle before.

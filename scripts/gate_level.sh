@@ -10,8 +10,7 @@ ports="clk rst_n cmp_p test trim_load trim_value sample cal comp_clk comp_clr da
 mkdir -p "$work"
 
 # ROUTED NETLIST
-# The routed netlist is used, not the synthesis alone: without the clock tree, one buf_2 drives
-# every flop's clock with a 6 ns edge at ss_cold, and the step counter skips from 4 to 7.
+# The routed netlist is used, with the clock tree and port buffers that the block is built with.
 scripts/logic_flow.sh
 yosys -q -l "$work/yosys.log" -p "
     read_liberty -lib $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
