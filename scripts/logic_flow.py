@@ -16,15 +16,20 @@ def fields(path, names):
     except OSError as error:
         raise FlowError(f"cannot read {path}: {error}")
 
+    return printed_numbers(text, names, f"{path}: ")
+
+
+def printed_numbers(text, names, where=""):
+    """The 'name: number' lines of a log's text, every name in names required exactly once."""
     found = {}
     for name in names:
-        values = re.findall(rf"^{name}: (\S+)$", text, re.MULTILINE)
+        values = re.findall(rf"^{name}: (\S+)\s*$", text, re.MULTILINE)
         if len(values) != 1:
-            raise FlowError(f"{path}: {name} printed {len(values)} times")
+            raise FlowError(f"{where}{name} printed {len(values)} times")
         try:
             found[name] = float(values[0])
         except ValueError:
-            raise FlowError(f"{path}: {name} is not a number: {values[0]}")
+            raise FlowError(f"{where}{name} is not a number: {values[0]}")
     return found
 
 

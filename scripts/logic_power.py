@@ -1,7 +1,11 @@
 """Logic power of the logic_power bench, read from its ngspice log."""
 
-import re
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from logic_flow import FlowError, printed_numbers  # noqa: E402
 
 FRAME = 1e-6
 FRAMES = 2
@@ -21,16 +25,10 @@ class PowerError(Exception):
 
 
 def values(text):
-    found = {}
-    for name in NAMES:
-        matches = re.findall(rf"^{name}: (\S+)\s*$", text, re.MULTILINE)
-        if len(matches) != 1:
-            raise PowerError(f"{name} printed {len(matches)} times")
-        try:
-            found[name] = float(matches[0])
-        except ValueError:
-            raise PowerError(f"{name} is not a number: {matches[0]}")
-    return found
+    try:
+        return printed_numbers(text, NAMES)
+    except FlowError as error:
+        raise PowerError(str(error)) from error
 
 
 def figures(text, vdd):
