@@ -1,6 +1,5 @@
 """Datasheet plots from a whole sign-off run's folder: stepped transfer, model spectrum, offsets."""
 
-import csv
 import math
 import os
 import re
@@ -79,22 +78,24 @@ def spectrum(spec, corner, out):
 
 
 def offsets(spec, out):
-    path = os.path.join(spec, "values.csv")
+    folder = os.path.join(spec, "comp_offset")
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+        runs = sorted(os.listdir(folder))
     except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from error
+        raise PlotError(f"cannot read {folder}: {error.strerror}") from error
 
     values = {}
-    for row in rows:
-        if row["row"] not in ("offset_raw", "offset_calibrated"):
+    for run in runs:
+        match = re.match(r"(\w+)_sample_(\d+)$", run)
+        if not match:
             continue
-        match = re.match(r"(\w+) sample (\d+)$", row["where"])
-        if match:
-            values[(row["row"], match.group(1), int(match.group(2)))] = float(row["value"])
+        found = figures_of(os.path.join(folder, run, "post.log"))
+        if "offset_raw_mv" not in found or "offset_cal_mv" not in found:
+            raise PlotError(f"{run} gave no offsets")
+        values[("offset_raw", match.group(1), int(match.group(2)))] = found["offset_raw_mv"]
+        values[("offset_calibrated", match.group(1), int(match.group(2)))] = found["offset_cal_mv"]
     if not values:
-        raise PlotError(f"{path} holds no offset samples")
+        raise PlotError(f"{folder} holds no offset samples")
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for corner in CORNERS:
@@ -109,7 +110,7 @@ def offsets(spec, out):
         axes.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("offset with zero trim (mV)")
     axes.set_ylabel("offset after calibration (mV)")
-    axes.set_title("Comparator offset, fixed-seed samples, extracted comparator")
+    axes.set_title("Offset, 20 fixed-seed samples a corner")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
