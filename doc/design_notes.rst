@@ -262,10 +262,24 @@ Power bench accepted a skipped step
    sequence that skipped a step passed. It now requires the first code just
    after 1905.5 ns, the RTL's edge.
 
-Logic skips steps at ss_cold
-   On kit cells at 1.1 V and 0 C the step counter jumped from 4 to 7 in the
-   synthesised netlist, and the routed netlist gives frames 12 cycles apart. The
-   cause is being traced (listed).
+Logic seemed to skip steps at ss_cold
+   On kit cells at 1.1 V and 0 C the step counter jumped from 4 to 7, and frames
+   came 12 cycles apart. The gate-level deck had kept adc_step's 10 ns step
+   ceiling, whose logic is event-driven. With flops made of kit cells, steps of 4
+   to 6 ns after a clock edge let a flop's output follow its D input while the
+   clock was still high. A 0.25 ns ceiling gives the RTL's sequence and 1000 ns
+   frames, and takes about 2 ns off the measured output delays.
+
+Power bench released reset inside a clock edge
+   logic_power released reset 3.5 ns after a rising edge, which at ss_cold falls
+   inside the clock's slow edge at the logic, so the synchroniser took it one cycle
+   early against the RTL's run. The release now comes 28.5 ns after the edge, as in
+   the converter decks.
+
+Gate-level top level after the split
+   When sar_control was split out of sar_adc, the gate-level script lost its end
+   marker and cut the top level short. It now replaces only the control view's
+   co-simulation core.
 
 Model
 -----

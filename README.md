@@ -64,7 +64,7 @@ run's `signoff run signoff/sar_comp.toml`.
 | sndr | 33 dB | 37.66, 37.22, 37.88 dB | model, parameters from its own block runs at each corner |
 | sndr_stretch | 35 dB | met (same runs) | model |
 | model_agreement | 1 LSB | 0 LSB | model_agree, 12 codes at tt, transistors against the model |
-| logic_bench | 0 failures | 0 of 460 checks | logic_bench, five known comparators on the model |
+| logic_bench | 0 failures | 0 failures in 460 checks | logic_bench, five known comparators on the model |
 | logic_reset | 0 unknown | 0 | logic_reset, Icarus on the RTL |
 | logic_setup_slack, logic_hold_slack | 0 ns | 0.395 ns (ss_n40C_1v28), 0.108 ns (ff_n40C_1v95) | logic_flow, routed, 5 % derate |
 | logic_derate, logic_violations | 5 %, 0 | 5 %, 0 | logic_flow |
