@@ -319,12 +319,12 @@ Power
    * - Analog supply and reference in all
      - 6.08 uW
      - adc_step, transistors, six frames
-   * - of which the boosted rail with the sampler's drivers
+   * - of which the boosted rail, which feeds the sampler's gate drivers
      - 1.73 uW
-     - boost_check
-   * - of which the comparator, DAC switching and multiplexer
+     - boost_check, the rail's own VDD draw
+   * - of which the rest (comparator, DAC switching, multiplexer, sampler and leakage)
      - 4.35 uW
-     - the difference of the two above
+     - the difference of the two above, not measured apart
    * - VCM divider, during calibration only
      - 4.2 uW
      - vcm_check; 0.017 nA once off

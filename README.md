@@ -141,8 +141,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | logic_bench, logic_reset, comp_noise, dac_gain, vcm_check | under 30 s | 1 to 3 each |
 
 The model figures are the commands' own CPU counts in the CI run. The others come
-from single `signoff sim` runs made while merging, on the same netlists. The whole CI
-run took 95 CPU-minutes.
+from single `signoff sim` runs made while the blocks were merged, some of them at
+earlier commits (sampler_tau's from the previous rail's runs), and the sign-off
+command does not log a deck's CPU time. The whole CI run took 95 CPU-minutes.
 
 ## Layout of the repository
 
