@@ -10,16 +10,16 @@ VCLK CLK_SRC 0 PULSE(0 {vdd} 30n 1n 1n 30.25n 62.5n)
 RCLK CLK_SRC CLK 50
 
 * INPUT STAIRCASE
-* One level every 350 ns from 700 ns, when VBOOST has settled. Each level is held 250 ns
-* (more than ten time constants), then steps by 10 mV, P side up and N side down.
+* One level every 220 ns from 700 ns, when VBOOST has settled. Each level is held 160 ns
+* (eight time constants at 20 ns), then steps by 10 mV, P side up and N side down.
 * The coarse scan (fine = 0) runs 41 levels 25 mV apart, the fine scan (fine = 1) ten
 * levels 5 mV apart on either side of centre.
-.param fine=0 centre=0.5 t0=700n dwell=350n
+.param fine=0 centre=0.5 t0=700n dwell=220n hold=160n
 .func stair(t) {floor(max(t - t0, 0)/dwell)}
 .func phase(t) {max(t - t0, 0) - dwell*stair(t)}
 .func level(k) {fine*(centre - 25m + 5m*k + 5m*u(k - 4.5)) + (1 - fine)*25m*k}
 .func edge(x) {min(max(x/1n, 0), 1)}
-.func source_p(t) {level(stair(t)) + (level(stair(t) - 1) + 10m - level(stair(t)))*(1 - edge(phase(t)))*u(stair(t) - 0.5) + 10m*edge(phase(t) - 250n)}
+.func source_p(t) {level(stair(t)) + (level(stair(t) - 1) + 10m - level(stair(t)))*(1 - edge(phase(t)))*u(stair(t) - 0.5) + 10m*edge(phase(t) - hold)}
 BINP INP_SRC 0 V = {source_p(time)}
 BINN INN_SRC 0 V = {1 - source_p(time)}
 RINP INP_SRC INP 1k
@@ -61,12 +61,12 @@ let taup = vector(41)
 let taun = vector(41)
 let ronp = vector(41)
 let ronn = vector(41)
-tran 0.2n 15.1u 0 0.5n
+tran 0.2n 9.72u 0 0.5n
 let k = 0
 while k < 41
   let level_p = levels[k]
   let level_n = 1 - levels[k]
-  let t_step = 700n + 350n*k + 250n
+  let t_step = 700n + 220n*k + 160n
   let t_from = t_step - 10n
   let t_read = t_step + 5.5n
   let trig_p = level_p + 5m
@@ -110,14 +110,14 @@ let level_centre = level_worst
 alterparam fine = 1
 alterparam centre = $&level_centre
 reset
-tran 0.2n 4.2u 0 0.5n
+tran 0.2n 2.9u 0 0.5n
 while j < 10
   let level_p = level_centre - 25m + 5m*j
   if j > 4
     let level_p = level_p + 5m
   end
   let level_n = 1 - level_p
-  let t_step = 700n + 350n*j + 250n
+  let t_step = 700n + 220n*j + 160n
   let t_from = t_step - 10n
   let trig_p = level_p + 5m
   let targ_p = level_p + 10m*(1 - exp(-1))
