@@ -92,13 +92,20 @@ plots:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ is run whole, then the pending list is printed.
+# Every configuration in signoff/ is run whole, all at once, then the logs and the pending list
+# are printed. A configuration that fails fails the target.
 signoff: cosim layout
-	status=0; \
+	mkdir -p build/logs
+	status=0; pids=(); configs=(); \
 	for config in signoff/*.toml; do \
 	    case "$$config" in *.limits.toml) continue ;; esac; \
-	    echo "=== signoff run $$config"; \
-	    signoff run "$$config" || status=1; \
+	    signoff run "$$config" > build/logs/$$(basename "$$config" .toml).log 2>&1 & \
+	    pids+=($$!); configs+=("$$config"); \
+	done; \
+	for index in "$${!pids[@]}"; do \
+	    wait "$${pids[$$index]}" || status=1; \
+	    echo "=== signoff run $${configs[$$index]}"; \
+	    cat build/logs/$$(basename "$${configs[$$index]}" .toml).log; \
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; \
 	exit $$status
