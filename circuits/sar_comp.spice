@@ -14,31 +14,31 @@ xmcn_n VCM CAL inn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd
 
 * KICKBACK NEUTRALIZATION
 * The input pair pulls charge from its gates when the tail falls. A late copy of CLKC pushes
-* charge back through 5 fF on each input, so that VCM sags less in calibration.
+* charge back through 9.5 fF on each input, so that VCM sags less in calibration.
 xclk_late1n clk_late_b CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
 xclk_late1p clk_late_b CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
 xclk_late2n clk_late clk_late_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
 xclk_late2p clk_late clk_late_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
-xneutp inp clk_late sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 5 fF, scaled with the pair gate
-xneutn inn clk_late sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 5 fF, scaled with the pair gate
+xneutp inp clk_late sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF, keeps the sagged flip point within 0.5 mV at ff_hot
+xneutn inn clk_late sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF, keeps the sagged flip point within 0.5 mV at ff_hot
 
 * STRONGARM LATCH
 * Input pair in four fingers per side for a common-centroid layout. The cascodes keep the pair
 * drains off the integration nodes, which raises the trim step per unit and lowers kickback.
-* The pair is kept at 7.7 um2 per side, twice the area that the offset budget needs, because at a
-* 0.5 V input and ss_cold a 3.7 um2 pair carries too little current to decide 1 mV within 20 ns
-* with the trim at code 30 (33 ns).
-xinp1 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinp2 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinp3 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinp4 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinn1 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinn2 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinn3 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
-xinn4 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 7.7 um2 per side, 17 ns at ss_cold
+* The pair is 11.2 um2 per side, three times the area that the offset budget needs, because at a
+* 0.45 V input and ss_cold the pair runs in weak inversion, and its current sets both the
+* integration and the regeneration time (a 3.7 um2 pair took 33 ns at 0.5 V).
+xinp1 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinp2 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinp3 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinp4 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinn1 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinn2 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinn3 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinn4 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
 xcasp dp VDD yp VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56 $ pulls yp down sooner after the clock edge, 0.3 ns at ss_cold
 xcasn dn VDD yn VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56 $ pulls yn down sooner after the clock edge, 0.3 ns at ss_cold
-xtail tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 13 mV drop at ss_cold, 0.6 ns faster extracted decision than 2 um
+xtail tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the drop of 4 um, 1.1 ns faster at ss_cold
 xlnp xp xn dp VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold shortens integration at ss_cold
 xlnn xn xp dn VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold shortens integration at ss_cold
 xlpp xp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ regenerates from 1.1 V, light output load
@@ -101,69 +101,69 @@ xctn0p ctn0 TRIMN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * TRIM UNITS ON DP
 * Gate on the integration node, source and drain on the control line. The low threshold keeps
 * the channel of an active unit while DP falls toward the latch threshold at ss_cold.
-xtp4_01 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ step 2.8 mV at ff_hot, range 32 mV at ss_cold
-xtp4_02 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_03 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_04 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_05 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_06 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_07 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_08 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_09 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_10 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_11 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_12 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_13 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_14 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_15 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp4_16 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_01 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit size for every bit
-xtp3_02 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_03 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_04 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_05 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_06 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_07 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3_08 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp2_01 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit size for every bit
-xtp2_02 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp2_03 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp2_04 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp1_01 ctp1 dp ctp1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit size for every bit
-xtp1_02 ctp1 dp ctp1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp0_01 ctp0 dp ctp0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit size for every bit
+xtp4_01 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ range 30 mV at ss_cold with the 11.2 um2 pair, step under 3 mV at ff_hot
+xtp4_02 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_03 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_04 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_05 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_06 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_07 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_08 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_09 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_10 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_11 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_12 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_13 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_14 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_15 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp4_16 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_01 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit size for every bit
+xtp3_02 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_03 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_04 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_05 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_06 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_07 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp3_08 ctp3 dp ctp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp2_01 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit size for every bit
+xtp2_02 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp2_03 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp2_04 ctp2 dp ctp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp1_01 ctp1 dp ctp1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit size for every bit
+xtp1_02 ctp1 dp ctp1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp0_01 ctp0 dp ctp0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit size for every bit
 
 * TRIM UNITS ON DN
-xtn4_01 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of the DP array
-xtn4_02 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_03 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_04 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_05 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_06 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_07 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_08 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_09 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_10 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_11 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_12 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_13 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_14 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_15 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn4_16 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_01 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of the DP array
-xtn3_02 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_03 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_04 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_05 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_06 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_07 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn3_08 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn2_01 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of the DP array
-xtn2_02 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn2_03 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn2_04 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn1_01 ctn1 dn ctn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of the DP array
-xtn1_02 ctn1 dn ctn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtn0_01 ctn0 dn ctn0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of the DP array
+xtn4_01 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of the DP array
+xtn4_02 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_03 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_04 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_05 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_06 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_07 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_08 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_09 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_10 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_11 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_12 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_13 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_14 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_15 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn4_16 ctn4 dn ctn4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_01 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of the DP array
+xtn3_02 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_03 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_04 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_05 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_06 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_07 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn3_08 ctn3 dn ctn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn2_01 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of the DP array
+xtn2_02 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn2_03 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn2_04 ctn2 dn ctn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn1_01 ctn1 dn ctn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of the DP array
+xtn1_02 ctn1 dn ctn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtn0_01 ctn0 dn ctn0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of the DP array
 
 .ends sar_comp

@@ -26,6 +26,7 @@ STRIP = 0.26            # met1 over a source or drain column, wide enough for vi
 IMPLANT = 0.13
 GATE_CONTACT = 0.37     # poly contact centre above the diffusion edge
 GRID = 0.005
+CUTS = ("licon", "mcon", "via1", "via2", "via3")
 
 
 def snap(value):
@@ -43,13 +44,23 @@ class Drawing:
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
+        if layer in CUTS:
+            lift = self.lift((y1 + y2) / 2)
+            y1, y2 = y1 + lift, y2 + lift
+        else:
+            y1, y2 = y1 + self.lift(y1), y2 + self.lift(y2)
         self.shapes[layer].insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, x, y, text):
-        self.labels.append((layer, snap(x), snap(y), text))
+        self.labels.append((layer, snap(x), snap(y + self.lift(y)), text))
+
+    @staticmethod
+    def lift(y):
+        """How far a drawn level moves up when the tail and the pair rows are stretched."""
+        return sum(rise for level, rise in STRETCH if y > level + 1e-6)
 
     # Wires
     # Wires on met3 and met4 get square ends, so that two of them meet at a corner without a notch.
@@ -336,7 +347,13 @@ def nand3(d, x, row, third_to_vdd):
 # The P side is drawn at x < 0 and mirrored. The input pair, the tail, the crossings of the latch,
 # the output latch and the control inverters are drawn afterwards across the axis.
 PAIR_LOW, PAIR_HIGH = 6.0, 12.80       # diffusion bottoms of the two pair rows
-PAIR_W = 5.5
+PLACED_TAIL_W, PLACED_PAIR_W = 1.0, 5.5
+TAIL_W, PAIR_W = 2.0, 8.0
+# The tail and the pair rows are placed at their old finger widths and then stretched. Every level
+# above a cut line moves up, so only the devices that cross it grow, and contacts and vias keep
+# their size. No other device crosses a cut line.
+STRETCH = [(4.8, TAIL_W - PLACED_TAIL_W), (11.25, PAIR_W - PLACED_PAIR_W),
+           (13.5, PAIR_W - PLACED_PAIR_W)]
 GAP_LOW, GAP_HIGH = 11.87, 12.43       # gate contact levels between the rows
 TRIM_Y = 19.2                          # trim units and latch NMOS
 DP_Y = 18.83                           # dp track
@@ -344,13 +361,15 @@ TRIM_BAR = 19.0                        # poly bar of the trim unit gates
 TRIM_TRACK = 18.4
 D1 = Row(14.6, 0.64)
 D2 = Row(24.8, 0.64)
+NEUTRAL_SIDE = 2.0                     # kickback capacitor, grown down and outward
 INNER = -3.6                           # inner end of the trim array
 RAIL_END = -20.0
 VSS_TRUNK, VDD_TRUNK = -19.0, -19.8
 CLKC_TRUNK = -3.5
 # Each bit is drawn as fingers of one width, so that dp carries little gate wiring: bit 0 is one
-# unit (0.42 um), bit 1 one finger of two units, bits 2 to 4 one, two and four fingers of four.
-TRIM_BITS = [(1, 0.42), (1, 0.84), (1, 1.68), (2, 1.68), (4, 1.68)]
+# unit (TRIM_UNIT wide), bit 1 one finger of two units, bits 2 to 4 one, two and four fingers of four.
+TRIM_UNIT = 0.5
+TRIM_BITS = [(1, TRIM_UNIT), (1, 2 * TRIM_UNIT), (1, 4 * TRIM_UNIT), (2, 4 * TRIM_UNIT), (4, 4 * TRIM_UNIT)]
 LATCH_X = -5.2
 CMPP_Y, CMPN_Y = D2.ntap + 0.85, D2.ntap + 1.55     # output latch crossings
 
@@ -393,12 +412,12 @@ def draw_half(d, labels):
 
     # KICKBACK CAPACITOR
     # The bottom plate is reached on met2 because other met3 must keep 1.2 um from it.
-    d.mim(-11.6, 8.0, 1.4, 1.4)
-    d.box("met3", -12.6, 7.8, -10.0, 9.6)
+    d.mim(-10.2 - NEUTRAL_SIDE, 9.4 - NEUTRAL_SIDE, NEUTRAL_SIDE, NEUTRAL_SIDE)
+    d.box("met3", -12.9, 7.8, -10.0, 9.6)
     d.hwire("met4", -10.9, -8.455, 8.7, 0.4)
     d.stack(-8.455, 8.7, "met4", side=1)
-    d.via2(-12.3, 8.7)
-    d.hwire("met2", -15.015, -12.3, 8.7, 0.2)
+    d.via2(-12.6, 8.7)
+    d.hwire("met2", -15.015, -12.6, 8.7, 0.2)
     d.via2(-15.015, 8.7)
 
     # INPUT PAIR TRUNKS
@@ -497,7 +516,7 @@ def draw_half(d, labels):
 def draw_centre(d):
     # TAIL
     d.tap(-3.28, 3.28, PAIR_LOW - 3.0, "p")
-    d.mos(-1.04, 4.3, "n", 1.0, 0.15, ["tail", "VSS", "tail", "VSS", "tail"], ["CLKC"] * 4,
+    d.mos(-1.04, 4.3, "n", PLACED_TAIL_W, 0.15, ["tail", "VSS", "tail", "VSS", "tail"], ["CLKC"] * 4,
           gate_side=["bottom"] * 4)
     for x in (-0.45, 0.45):
         d.vwire("met1", x, PAIR_LOW - 2.83, 4.4, STRIP)
@@ -510,10 +529,10 @@ def draw_centre(d):
 
     # INPUT PAIR
     # Common centroid: A B B A over B A A B, each row between dummies tied to VSS.
-    row1 = d.mos(-1.44, PAIR_LOW, "n", PAIR_W, 0.35, ["yp", "tail", "yn", "tail", "yp"],
+    row1 = d.mos(-1.44, PAIR_LOW, "n", PLACED_PAIR_W, 0.35, ["yp", "tail", "yn", "tail", "yp"],
                  ["inp", "inn", "inn", "inp"], lvt=True, contact_y=GAP_LOW, shift={1: -0.25},
                  spans=[(10.1, 10.7), (6.0, 7.3), (10.6, 11.2), (6.0, 7.3), (10.1, 10.7)])
-    row2 = d.mos(-1.44, PAIR_HIGH, "n", PAIR_W, 0.35, ["yn", "tail", "yp", "tail", "yn"],
+    row2 = d.mos(-1.44, PAIR_HIGH, "n", PLACED_PAIR_W, 0.35, ["yn", "tail", "yp", "tail", "yn"],
                  ["inn", "inp", "inp", "inn"], lvt=True, gate_side=["bottom"] * 4, contact_y=GAP_HIGH,
                  shift={1: 0.25},
                  spans=[(16.2, 16.8), (14.2, 14.8), (17.2, 17.8), (14.2, 14.8), (16.2, 16.8)])
@@ -522,12 +541,12 @@ def draw_centre(d):
     for sign in (-1, 1):
         for low, level in ((PAIR_LOW, GAP_LOW), (PAIR_HIGH, GAP_HIGH)):
             left = -2.64 if sign < 0 else 1.71
-            d.mos(left, low, "n", PAIR_W, 0.35, ["VSS", "VSS"], ["VSS"], lvt=True,
+            d.mos(left, low, "n", PLACED_PAIR_W, 0.35, ["VSS", "VSS"], ["VSS"], lvt=True,
                   gate_side=["top" if level == GAP_LOW else "bottom"], contact_y=level)
             tap_x = sign * 3.11
             gate_x = left + 0.465
             d.box("met1", min(tap_x, gate_x), level - 0.145, max(tap_x, gate_x), level + 0.145)
-            bar = low if level == GAP_LOW else low + PAIR_W - 0.3
+            bar = low if level == GAP_LOW else low + PLACED_PAIR_W - 0.3
             d.box("met1", min(tap_x, left + 0.015), bar, max(tap_x, left + 0.915), bar + 0.3)
 
     # Gate wiring between the rows
@@ -623,7 +642,7 @@ def draw_centre(d):
     d.via3(15.015, 2.2)
     d.vwire("met3", 15.015, 2.2, 8.7, 0.3)
     d.via2(15.015, 8.7)
-    d.hwire("met2", 12.3, 15.015, 8.7, 0.2)
+    d.hwire("met2", 12.6, 15.015, 8.7, 0.2)
     d.vwire("met3", -15.015, 2.2, 8.7, 0.3)
     # CAL and its complement
     d.via1(*calb["in"])
