@@ -14,28 +14,28 @@ xmcn_n VCM CAL inn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd
 
 * KICKBACK NEUTRALIZATION
 * The input pair pulls charge from its gates when the tail falls. A late copy of CLKC pushes
-* charge back through 9.5 fF on each input, so that VCM sags less in calibration.
+* charge back through 12 fF on each input, so that VCM sags less in calibration.
 xclk_late1n clk_late_b CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
 xclk_late1p clk_late_b CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
 xclk_late2n clk_late clk_late_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
 xclk_late2p clk_late clk_late_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gate delays line up with the tail
-xneutp inp clk_late sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF, keeps the sagged flip point within 0.5 mV at ff_hot
-xneutn inn clk_late sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF, keeps the sagged flip point within 0.5 mV at ff_hot
+xneutp inp clk_late sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF, keeps the sagged flip point within 0.5 mV at ff_hot
+xneutn inn clk_late sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF, keeps the sagged flip point within 0.5 mV at ff_hot
 
 * STRONGARM LATCH
 * Input pair in four fingers per side for a common-centroid layout. The cascodes keep the pair
 * drains off the integration nodes, which raises the trim step per unit and lowers kickback.
-* The pair is 11.2 um2 per side, three times the area that the offset budget needs, because at a
+* The pair is 12.6 um2 per side, over three times the area that the offset budget needs, because at a
 * 0.45 V input and ss_cold the pair runs in weak inversion, and its current sets both the
 * integration and the regeneration time (a 3.7 um2 pair took 33 ns at 0.5 V).
-xinp1 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinp2 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinp3 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinp4 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinn1 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinn2 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinn3 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
-xinn4 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11.2 um2 per side, decides within 20 ns at ss_cold
+xinp1 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinp2 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinp3 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinp4 yp inp tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinn1 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinn2 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinn3 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
+xinn4 yn inn tail VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12.6 um2 per side, decides within 20 ns at ss_cold
 xcasp dp VDD yp VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56 $ pulls yp down sooner after the clock edge, 0.3 ns at ss_cold
 xcasn dn VDD yn VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56 $ pulls yn down sooner after the clock edge, 0.3 ns at ss_cold
 xtail tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the drop of 4 um, 1.1 ns faster at ss_cold

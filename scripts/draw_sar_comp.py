@@ -348,7 +348,7 @@ def nand3(d, x, row, third_to_vdd):
 # the output latch and the control inverters are drawn afterwards across the axis.
 PAIR_LOW, PAIR_HIGH = 6.0, 12.80       # diffusion bottoms of the two pair rows
 PLACED_TAIL_W, PLACED_PAIR_W = 1.0, 5.5
-TAIL_W, PAIR_W = 2.0, 8.0
+TAIL_W, PAIR_W = 2.0, 9.0
 # The tail and the pair rows are placed at their old finger widths and then stretched. Every level
 # above a cut line moves up, so only the devices that cross it grow, and contacts and vias keep
 # their size. No other device crosses a cut line.
@@ -361,7 +361,7 @@ TRIM_BAR = 19.0                        # poly bar of the trim unit gates
 TRIM_TRACK = 18.4
 D1 = Row(14.6, 0.64)
 D2 = Row(24.8, 0.64)
-NEUTRAL_SIDE = 2.0                     # kickback capacitor, grown down and outward
+NEUTRAL_SIDE = 2.3                     # kickback capacitor, grown down and outward
 INNER = -3.6                           # inner end of the trim array
 RAIL_END = -20.0
 VSS_TRUNK, VDD_TRUNK = -19.0, -19.8
@@ -412,12 +412,13 @@ def draw_half(d, labels):
 
     # KICKBACK CAPACITOR
     # The bottom plate is reached on met2 because other met3 must keep 1.2 um from it.
-    d.mim(-10.2 - NEUTRAL_SIDE, 9.4 - NEUTRAL_SIDE, NEUTRAL_SIDE, NEUTRAL_SIDE)
-    d.box("met3", -12.9, 7.8, -10.0, 9.6)
+    left = -10.2 - NEUTRAL_SIDE
+    d.mim(left, 9.4 - NEUTRAL_SIDE, NEUTRAL_SIDE, NEUTRAL_SIDE)
+    d.box("met3", left - 0.7, 7.8, -10.0, 9.6)
     d.hwire("met4", -10.9, -8.455, 8.7, 0.4)
     d.stack(-8.455, 8.7, "met4", side=1)
-    d.via2(-12.6, 8.7)
-    d.hwire("met2", -15.015, -12.6, 8.7, 0.2)
+    d.via2(left - 0.4, 8.7)
+    d.hwire("met2", -15.015, left - 0.4, 8.7, 0.2)
     d.via2(-15.015, 8.7)
 
     # INPUT PAIR TRUNKS
@@ -642,7 +643,7 @@ def draw_centre(d):
     d.via3(15.015, 2.2)
     d.vwire("met3", 15.015, 2.2, 8.7, 0.3)
     d.via2(15.015, 8.7)
-    d.hwire("met2", 12.6, 15.015, 8.7, 0.2)
+    d.hwire("met2", 10.6 + NEUTRAL_SIDE, 15.015, 8.7, 0.2)
     d.vwire("met3", -15.015, 2.2, 8.7, 0.3)
     # CAL and its complement
     d.via1(*calb["in"])
