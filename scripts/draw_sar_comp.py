@@ -352,7 +352,7 @@ TAIL_W, PAIR_W = 2.0, 9.0
 # The tail and the pair rows are placed at their old finger widths and then stretched. Every level
 # above a cut line moves up, so only the devices that cross it grow, and contacts and vias keep
 # their size. No other device crosses a cut line.
-STRETCH = [(4.8, TAIL_W - PLACED_TAIL_W), (11.25, PAIR_W - PLACED_PAIR_W),
+STRETCH = [(4.8, TAIL_W - PLACED_TAIL_W), (11.15, PAIR_W - PLACED_PAIR_W),
            (13.5, PAIR_W - PLACED_PAIR_W)]
 GAP_LOW, GAP_HIGH = 11.87, 12.43       # gate contact levels between the rows
 TRIM_Y = 19.2                          # trim units and latch NMOS
