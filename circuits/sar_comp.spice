@@ -101,7 +101,7 @@ xctn0p ctn0 TRIMN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * TRIM UNITS ON DP
 * Gate on the integration node, source and drain on the control line. The low threshold keeps
 * the channel of an active unit while DP falls toward the latch threshold at ss_cold.
-xtp4_01 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ range 30 mV at ss_cold with the 11.2 um2 pair, step under 3 mV at ff_hot
+xtp4_01 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ range 31 mV at ss_cold, step 2.1 mV at ff_hot
 xtp4_02 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtp4_03 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtp4_04 ctp4 dp ctp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
