@@ -11,16 +11,16 @@ UNIT_SIDE = 5.3
 
 # TOP-PLATE STRAY PER SIDE
 # Small-signal figures on a held plate are 5 fF for the sampler (sampler_hold, worst corner)
-# and 58.5 fF for the extracted comparator (comp_cap at tt). Over a full-scale swing their
+# and 79.1 fF for the extracted comparator (comp_cap at tt). Over a full-scale swing their
 # junctions add several fF more, and the stray does not scale with the MIM corners, so it weighs
 # most at ff_hot, where the MIM capacitance is low. The dummy is sized from the stray that
-# dac_gain implies, centred between ss_cold and ff_hot (74.7 and 104.2 fF at the MIM's nominal
+# dac_gain implies, centred between ss_cold and ff_hot (94 and 129 fF at the MIM's nominal
 # density). The unit is as large as sampler_tau allows with 1 ns to spare.
 WIRE_ESTIMATE = 15e-15
-PLATE_STRAY = 88e-15
+PLATE_STRAY = 112e-15
 
-# smallest MIM worth drawing as a dummy
-DUMMY_FLOOR = 10e-15
+# smallest MIM worth drawing as a dummy (1.4 um on a side)
+DUMMY_FLOOR = 5e-15
 
 # BOTTOM-PLATE WIRING PER HALF
 PLATE_PER_UNIT = 1.0e-15
