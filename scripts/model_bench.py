@@ -35,6 +35,12 @@ GUESS_STEP = 1.25e-3
 FINE_PASSES = 6
 LEAD_SLOTS = 1
 
+# MISMATCH SAMPLE
+# A run without a sample from the sign-off command draws its own with the kit's mismatch
+# statistics, so the SNDR row sees a mismatched converter at every corner. Seed 101 lies clear
+# of the seeds that the rows' samples take (1 to 20).
+OWN_SEED = 101
+
 
 class BenchError(Exception):
     """A block run or model run that failed or gave nothing to read."""
@@ -52,7 +58,37 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "vref": float(os.environ.get("SIGNOFF_VREF", "1.0")),
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+        "sampled": bool(os.environ.get("SIGNOFF_SEED")),
     }
+
+
+def mismatch_header(text, sampled):
+    """The header of a mismatch sample and its seed: the sign-off command's, or an own draw."""
+    switches = re.findall(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    seeds = re.findall(r"^\.option\s.*\bseed\s*=\s*(\d+)\b", text, re.M | re.I)
+    if len(switches) != 1 or switches[0] not in ("0", "1") or len(seeds) != 1:
+        raise BenchError("the header does not set the mismatch switch and the seed once each")
+    if switches[0] == "1":
+        if not sampled:
+            raise BenchError("the header draws mismatch, but the sign-off command gave no sample")
+        return text, int(seeds[0])
+    if sampled:
+        raise BenchError("the sign-off command gave a sample, but the header draws no mismatch")
+    text = re.sub(r"^(\.param\s+mc_mm_switch\s*=\s*)0", r"\g<1>1", text, flags=re.M | re.I)
+    text = re.sub(r"^(\.option\s.*\bseed\s*=\s*)\d+", rf"\g<1>{OWN_SEED}", text, flags=re.M | re.I)
+    return text, OWN_SEED
+
+
+def use_mismatch_sample(settings):
+    """Point the block runs at a header that draws one fixed-seed mismatch sample."""
+    with open(settings["header"]) as handle:
+        text, seed = mismatch_header(handle.read(), settings["sampled"])
+    if not settings["sampled"]:
+        path = os.path.join(settings["folder"], "sample_header.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        settings["header"] = path
+    settings["mismatch_seed"] = seed
 
 
 def write_kit_cells(folder, netlist):
@@ -255,6 +291,7 @@ def headline(sampler, shares, flips, noise_mv):
         ("plate_p_ff", plate_p * 1e15),
         ("plate_n_ff", plate_n * 1e15),
         ("dac_gain_error_lsb", down if abs(down) >= abs(up) else up),
+        ("dac_weight_error_lsb", blocks.worst_weight_error(shares)),
     ]
 
 
@@ -314,7 +351,9 @@ def nyquist_stimulus(vref):
 def main():
     try:
         settings = environment()
+        use_mismatch_sample(settings)
         path, figures = model_parameters(settings)
+        figures.append(("mismatch_seed", settings["mismatch_seed"]))
         binary = build_model(settings["folder"])
         codes_path = run_model(settings["folder"], binary, path, nyquist_stimulus(settings["vref"]), "nyquist")
         codes = sndr.read_codes(codes_path)

@@ -136,6 +136,29 @@ def dac_parameters(waveforms, moves):
     return shares
 
 
+def worst_weight_error(shares):
+    """Worst error of a trial's weight against its binary share of the array, in LSB.
+
+    A trial moves one half of each side, P down with N up (pa with nb) or the other way (pb
+    with na). Each direction's weights are scaled to its own 31 LSB, so the figure holds the
+    mismatch between weights and leaves the gain to dac_gain_error_lsb.
+    """
+    worst = 0.0
+    for first, second in (("pa", "nb"), ("pb", "na")):
+        try:
+            weights = {bit: shares[f"{first}{bit}"] + shares[f"{second}{bit}"] for bit in BITS}
+        except KeyError as missing:
+            raise WaveformError(f"no share for the DAC half {missing}") from None
+        lsb = sum(weights.values()) / 31
+        if lsb <= 0:
+            raise WaveformError(f"the {first} and {second} halves carry no charge")
+        for bit, weight in weights.items():
+            error = weight / lsb - 2 ** bit
+            if abs(error) > abs(worst):
+                worst = error
+    return worst
+
+
 def slot_sources(slots, vdd, common_mode=0.5):
     """PWL sources for slots given as (trim P code, trim N code, differential input)."""
     inputs_p, inputs_n = [(0.0, common_mode)], [(0.0, common_mode)]

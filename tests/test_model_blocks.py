@@ -54,6 +54,45 @@ def test_dac_shares_and_a_wrong_way_move():
         blocks.dac_parameters(waveforms, moves)
 
 
+def binary_shares():
+    return {f"{half}{bit}": 2 ** bit / 64 for half in ("pa", "pb", "na", "nb") for bit in blocks.BITS}
+
+
+def test_weight_error_of_a_heavy_and_a_light_half():
+    shares = binary_shares()
+    assert blocks.worst_weight_error(shares) == 0
+    # weight 16 one percent heavy on one half: 32.16 / (62.16 / 31) - 16
+    shares["pa4"] *= 1.01
+    assert blocks.worst_weight_error(shares) == pytest.approx(0.038610, abs=1e-5)
+    # the other direction, a lighter LSB half: 1.5 / (61.5 / 31) - 1
+    shares = binary_shares()
+    shares["na0"] *= 0.5
+    assert blocks.worst_weight_error(shares) == pytest.approx(-0.243902, abs=1e-5)
+
+
+def test_weight_error_keeps_the_worst_sign_in_either_order():
+    shares = binary_shares()
+    shares["pa4"] *= 1.01
+    shares["na0"] *= 0.5
+    assert blocks.worst_weight_error(shares) == pytest.approx(-0.243902, abs=1e-5)
+    shares = binary_shares()
+    shares["pb0"] *= 1.2
+    shares["nb3"] *= 0.995
+    assert blocks.worst_weight_error(shares) == pytest.approx(2.2 * 31 / 62.2 - 1, abs=1e-5)
+    # a uniform gain leaves the weights exact
+    shares = {name: 0.97 * value for name, value in binary_shares().items()}
+    assert blocks.worst_weight_error(shares) == pytest.approx(0, abs=1e-12)
+
+
+def test_weight_error_needs_every_half():
+    shares = binary_shares()
+    del shares["nb2"]
+    with pytest.raises(WaveformError, match="nb2"):
+        blocks.worst_weight_error(shares)
+    with pytest.raises(WaveformError, match="no charge"):
+        blocks.worst_weight_error({name: 0.0 for name in binary_shares()})
+
+
 def test_difference_read_where_the_mean_falls_through_the_level():
     time = [index * 1e-9 for index in range(40)]
     first = [1.2 - 0.05 * index for index in range(40)]
