@@ -90,9 +90,20 @@ XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* An assumed flop clock-to-output of 400 ps, lumped on every output. The gate-level run of the
-* synthesised logic is still to give the real figure.
-.model logic_core d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=400p
+* The core answers a clock edge after 100 ps, and each output group then takes the rest of the
+* routed logic's delay in the gate-level run at ss_cold, less about 0.2 ns that the bridges and
+* the clock edge add. No other corner has a measured figure (the kit's Liberty stops at 1.28 V),
+* so the ss_cold delays are used at every corner as the conservative case. The trim word takes
+* the trim outputs' delay and the code the valid strobe's, as neither is measured.
+.model logic_core d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=100p
+.model logic_delay_clkc d_buffer rise_delay=4.55n fall_delay=4.55n $ 4.76 ns from clk falling
+.model logic_delay_clr d_buffer rise_delay=6.45n fall_delay=6.45n $ 6.66 ns
+.model logic_delay_cal d_buffer rise_delay=5.8n fall_delay=5.8n $ 6.00 ns
+.model logic_delay_sample d_buffer rise_delay=5.85n fall_delay=5.85n $ 6.04 ns
+.model logic_delay_dac d_buffer rise_delay=8.7n fall_delay=8.7n $ 8.89 ns, first trial
+.model logic_delay_trim d_buffer rise_delay=7.5n fall_delay=7.5n $ 7.71 ns, first trim unit
+.model logic_delay_cal_done d_buffer rise_delay=5.5n fall_delay=5.5n $ 5.70 ns
+.model logic_delay_result d_buffer rise_delay=5.85n fall_delay=5.85n $ 6.03 ns, valid
 
 ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN
 + TRIM_LOAD_IN TEST_IN CMPP_IN RST_N_IN CLK_IN]
@@ -103,14 +114,64 @@ ALOGIC [D_TV5 D_TV4 D_TV3 D_TV2 D_TV1 D_TV0 D_LOAD D_TEST D_CMPP D_RST_N D_CLK]
 + [D_NB4 D_NB3 D_NB2 D_NB1 D_NB0 D_NA4 D_NA3 D_NA2 D_NA1 D_NA0
 +  D_PB4 D_PB3 D_PB2 D_PB1 D_PB0 D_PA4 D_PA3 D_PA2 D_PA1 D_PA0
 +  D_CLR D_CLKC D_CAL D_SAMPLE
-+  TRIM_WORD5 TRIM_WORD4 TRIM_WORD3 TRIM_WORD2 TRIM_WORD1 TRIM_WORD0 CAL_DONE VALID
-+  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++  D_TW5 D_TW4 D_TW3 D_TW2 D_TW1 D_TW0 D_CAL_DONE D_VALID
++  D_CODE5 D_CODE4 D_CODE3 D_CODE2 D_CODE1 D_CODE0
 +  D_TN4 D_TN3 D_TN2 D_TN1 D_TN0 D_TP4 D_TP3 D_TP2 D_TP1 D_TP0] logic_core
 
-ABRIDGE_OUT [D_SAMPLE D_CAL D_CLKC D_CLR
-+ D_PA4 D_PA3 D_PA2 D_PA1 D_PA0 D_PB4 D_PB3 D_PB2 D_PB1 D_PB0
-+ D_NA4 D_NA3 D_NA2 D_NA1 D_NA0 D_NB4 D_NB3 D_NB2 D_NB1 D_NB0
-+ D_TP4 D_TP3 D_TP2 D_TP1 D_TP0 D_TN4 D_TN3 D_TN2 D_TN1 D_TN0 CAL_DONE]
+* OUTPUT DELAYS
+ADELAY_CLKC D_CLKC O_CLKC logic_delay_clkc
+ADELAY_CLR D_CLR O_CLR logic_delay_clr
+ADELAY_CAL D_CAL O_CAL logic_delay_cal
+ADELAY_SAMPLE D_SAMPLE O_SAMPLE logic_delay_sample
+ADELAY_PA4 D_PA4 O_PA4 logic_delay_dac
+ADELAY_PA3 D_PA3 O_PA3 logic_delay_dac
+ADELAY_PA2 D_PA2 O_PA2 logic_delay_dac
+ADELAY_PA1 D_PA1 O_PA1 logic_delay_dac
+ADELAY_PA0 D_PA0 O_PA0 logic_delay_dac
+ADELAY_PB4 D_PB4 O_PB4 logic_delay_dac
+ADELAY_PB3 D_PB3 O_PB3 logic_delay_dac
+ADELAY_PB2 D_PB2 O_PB2 logic_delay_dac
+ADELAY_PB1 D_PB1 O_PB1 logic_delay_dac
+ADELAY_PB0 D_PB0 O_PB0 logic_delay_dac
+ADELAY_NA4 D_NA4 O_NA4 logic_delay_dac
+ADELAY_NA3 D_NA3 O_NA3 logic_delay_dac
+ADELAY_NA2 D_NA2 O_NA2 logic_delay_dac
+ADELAY_NA1 D_NA1 O_NA1 logic_delay_dac
+ADELAY_NA0 D_NA0 O_NA0 logic_delay_dac
+ADELAY_NB4 D_NB4 O_NB4 logic_delay_dac
+ADELAY_NB3 D_NB3 O_NB3 logic_delay_dac
+ADELAY_NB2 D_NB2 O_NB2 logic_delay_dac
+ADELAY_NB1 D_NB1 O_NB1 logic_delay_dac
+ADELAY_NB0 D_NB0 O_NB0 logic_delay_dac
+ADELAY_TP4 D_TP4 O_TP4 logic_delay_trim
+ADELAY_TP3 D_TP3 O_TP3 logic_delay_trim
+ADELAY_TP2 D_TP2 O_TP2 logic_delay_trim
+ADELAY_TP1 D_TP1 O_TP1 logic_delay_trim
+ADELAY_TP0 D_TP0 O_TP0 logic_delay_trim
+ADELAY_TN4 D_TN4 O_TN4 logic_delay_trim
+ADELAY_TN3 D_TN3 O_TN3 logic_delay_trim
+ADELAY_TN2 D_TN2 O_TN2 logic_delay_trim
+ADELAY_TN1 D_TN1 O_TN1 logic_delay_trim
+ADELAY_TN0 D_TN0 O_TN0 logic_delay_trim
+ADELAY_TW5 D_TW5 TRIM_WORD5 logic_delay_trim
+ADELAY_TW4 D_TW4 TRIM_WORD4 logic_delay_trim
+ADELAY_TW3 D_TW3 TRIM_WORD3 logic_delay_trim
+ADELAY_TW2 D_TW2 TRIM_WORD2 logic_delay_trim
+ADELAY_TW1 D_TW1 TRIM_WORD1 logic_delay_trim
+ADELAY_TW0 D_TW0 TRIM_WORD0 logic_delay_trim
+ADELAY_CAL_DONE D_CAL_DONE CAL_DONE logic_delay_cal_done
+ADELAY_VALID D_VALID VALID logic_delay_result
+ADELAY_CODE5 D_CODE5 CODE5 logic_delay_result
+ADELAY_CODE4 D_CODE4 CODE4 logic_delay_result
+ADELAY_CODE3 D_CODE3 CODE3 logic_delay_result
+ADELAY_CODE2 D_CODE2 CODE2 logic_delay_result
+ADELAY_CODE1 D_CODE1 CODE1 logic_delay_result
+ADELAY_CODE0 D_CODE0 CODE0 logic_delay_result
+
+ABRIDGE_OUT [O_SAMPLE O_CAL O_CLKC O_CLR
++ O_PA4 O_PA3 O_PA2 O_PA1 O_PA0 O_PB4 O_PB3 O_PB2 O_PB1 O_PB0
++ O_NA4 O_NA3 O_NA2 O_NA1 O_NA0 O_NB4 O_NB3 O_NB2 O_NB1 O_NB0
++ O_TP4 O_TP3 O_TP2 O_TP1 O_TP0 O_TN4 O_TN3 O_TN2 O_TN1 O_TN0 CAL_DONE]
 + [L_SAMPLE L_CAL L_CLKC L_CLR
 + L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0
 + L_NA4 L_NA3 L_NA2 L_NA1 L_NA0 L_NB4 L_NB3 L_NB2 L_NB1 L_NB0
