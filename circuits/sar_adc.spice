@@ -91,19 +91,19 @@ XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * The core answers a clock edge after 100 ps, and each output group then takes the rest of the
-* routed logic's delay in the gate-level run at ss_cold, less about 0.2 ns that the bridges and
-* the clock edge add. No other corner has a measured figure (the kit's Liberty stops at 1.28 V),
+* routed logic's delay in the gate-level run at ss_cold, less the 0.3 ns or so that the bridges
+* and the clock edge add. No other corner has a measured figure (the kit's Liberty stops at 1.28 V),
 * so the ss_cold delays are used at every corner as the conservative case. The trim word takes
 * the trim outputs' delay and the code the valid strobe's, as neither is measured.
 .model logic_core d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=100p
-.model logic_delay_clkc d_buffer rise_delay=4.55n fall_delay=4.55n $ 4.76 ns from clk falling
-.model logic_delay_clr d_buffer rise_delay=6.45n fall_delay=6.45n $ 6.66 ns
-.model logic_delay_cal d_buffer rise_delay=5.8n fall_delay=5.8n $ 6.00 ns
-.model logic_delay_sample d_buffer rise_delay=5.85n fall_delay=5.85n $ 6.04 ns
-.model logic_delay_dac d_buffer rise_delay=8.7n fall_delay=8.7n $ 8.89 ns, first trial
-.model logic_delay_trim d_buffer rise_delay=7.5n fall_delay=7.5n $ 7.71 ns, first trim unit
-.model logic_delay_cal_done d_buffer rise_delay=5.5n fall_delay=5.5n $ 5.70 ns
-.model logic_delay_result d_buffer rise_delay=5.85n fall_delay=5.85n $ 6.03 ns, valid
+.model logic_delay_clkc d_buffer rise_delay=4.4n fall_delay=4.4n $ 4.76 ns from clk falling
+.model logic_delay_clr d_buffer rise_delay=6.3n fall_delay=6.3n $ 6.66 ns
+.model logic_delay_cal d_buffer rise_delay=5.7n fall_delay=5.7n $ 6.00 ns
+.model logic_delay_sample d_buffer rise_delay=5.75n fall_delay=5.75n $ 6.04 ns
+.model logic_delay_dac d_buffer rise_delay=8.6n fall_delay=8.6n $ 8.89 ns, first trial
+.model logic_delay_trim d_buffer rise_delay=7.45n fall_delay=7.45n $ 7.71 ns, first trim unit
+.model logic_delay_cal_done d_buffer rise_delay=5.4n fall_delay=5.4n $ 5.70 ns
+.model logic_delay_result d_buffer rise_delay=5.75n fall_delay=5.75n $ 6.03 ns, valid
 
 ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN
 + TRIM_LOAD_IN TEST_IN CMPP_IN RST_N_IN CLK_IN]
