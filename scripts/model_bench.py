@@ -27,11 +27,13 @@ SETTLING_CONVERSIONS = 6
 AMPLITUDE = 0.98                        # V differential peak, 0.18 dB under full scale
 
 # COMPARATOR STAGES
-# The latch is read code by code in five stages of growing code, each stage's estimates
-# fitted to the codes read before it (model_blocks.predict_flip). A stage ends when every code
-# is bracketed (model_blocks.next_read), after FINE_PASSES passes at most.
-STAGES = [(0, 1), (2, 4), (5, 9), (10, 17), (18, 31)]
-GUESS_STEP = 1.25e-3
+# The latch is read code by code in stages of growing code, each stage's estimates fitted to
+# the codes read before it (model_blocks.predict_flip). A stage ends when every code is
+# bracketed (model_blocks.next_read), after FINE_PASSES passes at most. Zero trim is read alone
+# first, because a sample's offset of several mV would leave the first codes' guesses outside
+# their spans. GUESS_STEP lies within 0.5 mV of the first trim step at every corner.
+STAGES = [(0, 0), (1, 1), (2, 4), (5, 9), (10, 17), (18, 31)]
+GUESS_STEP = 1.8e-3
 FINE_PASSES = 6
 LEAD_SLOTS = 1
 

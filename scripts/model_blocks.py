@@ -278,8 +278,22 @@ def predict_flip(known, code, sign, guess_step):
     known maps codes (0 included) to flip points. The shift from code 0 is fitted as
     code / (a + b code) with b >= 0, the compression of a load-capacitor trim, over every known
     code above zero; with one such code the shift is taken as proportional, and with none as
-    guess_step a code. sign is +1 for the P array and -1 for the N array.
+    guess_step a code. With two or more, the fitted curve is moved to pass through the highest
+    known code. sign is +1 for the P array and -1 for the N array.
     """
+    prediction = fitted_flip(known, code, sign, guess_step)
+    if 0 not in known:
+        return prediction
+    above = [number for number, flip in known.items() if number > 0 and sign * (flip - known[0]) > 0]
+    if len(above) < 2:
+        return prediction
+    # The real trim compresses faster than the fitted form, so the fit overshoots codes well
+    # above those read. Anchoring it at the highest code read takes up most of that.
+    last = max(above)
+    return prediction + known[last] - fitted_flip(known, last, sign, guess_step)
+
+
+def fitted_flip(known, code, sign, guess_step):
     if 0 not in known:
         return sign * guess_step * code
     offset = known[0]

@@ -213,3 +213,13 @@ def test_predict_flip_with_few_codes_known():
     assert blocks.predict_flip({0: 1e-3}, 2, 1, 1.25e-3) == pytest.approx(3.5e-3)
     assert blocks.predict_flip({0: 1e-3, 1: 3e-3}, 3, 1, 1.25e-3) == pytest.approx(7e-3)
     assert blocks.predict_flip({0: 1e-3, 1: -1e-3}, 3, -1, 1.25e-3) == pytest.approx(-5e-3)
+
+
+def test_predict_flip_is_anchored_at_the_highest_code_read():
+    # shifts of 1, 2, 3 and 4.5 mV fit code / 0.97222 (the fitted slope is negative and kept
+    # at zero), which gives 4.1143 mV at code 4, so code 9 lies 0.3857 mV above the fit
+    known = {0: 0.0, 1: 1e-3, 2: 2e-3, 3: 3e-3, 4: 4.5e-3}
+    assert blocks.predict_flip(known, 9, 1, 1.25e-3) == pytest.approx(9.6429e-3, rel=1e-4)
+    assert blocks.predict_flip(known, 4, 1, 1.25e-3) == pytest.approx(4.5e-3)
+    mirrored = {code: 2e-3 - value for code, value in known.items()}
+    assert blocks.predict_flip(mirrored, 9, -1, 1.25e-3) == pytest.approx(2e-3 - 9.6429e-3, rel=1e-4)
