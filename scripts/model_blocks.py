@@ -136,6 +136,29 @@ def dac_parameters(waveforms, moves):
     return shares
 
 
+def worst_weight_error(shares):
+    """Worst error of a trial's weight against its binary share of the array, in LSB.
+
+    A trial moves one half of each side, P down with N up (pa with nb) or the other way (pb
+    with na). Each direction's weights are scaled to its own 31 LSB, so the figure holds the
+    mismatch between weights and leaves the gain to dac_gain_error_lsb.
+    """
+    worst = 0.0
+    for first, second in (("pa", "nb"), ("pb", "na")):
+        try:
+            weights = {bit: shares[f"{first}{bit}"] + shares[f"{second}{bit}"] for bit in BITS}
+        except KeyError as missing:
+            raise WaveformError(f"no share for the DAC half {missing}") from None
+        lsb = sum(weights.values()) / 31
+        if lsb <= 0:
+            raise WaveformError(f"the {first} and {second} halves carry no charge")
+        for bit, weight in weights.items():
+            error = weight / lsb - 2 ** bit
+            if abs(error) > abs(worst):
+                worst = error
+    return worst
+
+
 def slot_sources(slots, vdd, common_mode=0.5):
     """PWL sources for slots given as (trim P code, trim N code, differential input)."""
     inputs_p, inputs_n = [(0.0, common_mode)], [(0.0, common_mode)]
@@ -255,8 +278,22 @@ def predict_flip(known, code, sign, guess_step):
     known maps codes (0 included) to flip points. The shift from code 0 is fitted as
     code / (a + b code) with b >= 0, the compression of a load-capacitor trim, over every known
     code above zero; with one such code the shift is taken as proportional, and with none as
-    guess_step a code. sign is +1 for the P array and -1 for the N array.
+    guess_step a code. With two or more, the fitted curve is moved to pass through the highest
+    known code. sign is +1 for the P array and -1 for the N array.
     """
+    prediction = fitted_flip(known, code, sign, guess_step)
+    if 0 not in known:
+        return prediction
+    above = [number for number, flip in known.items() if number > 0 and sign * (flip - known[0]) > 0]
+    if len(above) < 2:
+        return prediction
+    # The real trim compresses faster than the fitted form, so the fit overshoots codes well
+    # above those read. Anchoring it at the highest code read takes up most of that.
+    last = max(above)
+    return prediction + known[last] - fitted_flip(known, last, sign, guess_step)
+
+
+def fitted_flip(known, code, sign, guess_step):
     if 0 not in known:
         return sign * guess_step * code
     offset = known[0]

@@ -54,6 +54,45 @@ def test_dac_shares_and_a_wrong_way_move():
         blocks.dac_parameters(waveforms, moves)
 
 
+def binary_shares():
+    return {f"{half}{bit}": 2 ** bit / 64 for half in ("pa", "pb", "na", "nb") for bit in blocks.BITS}
+
+
+def test_weight_error_of_a_heavy_and_a_light_half():
+    shares = binary_shares()
+    assert blocks.worst_weight_error(shares) == 0
+    # weight 16 one percent heavy on one half: 32.16 / (62.16 / 31) - 16
+    shares["pa4"] *= 1.01
+    assert blocks.worst_weight_error(shares) == pytest.approx(0.038610, abs=1e-5)
+    # the other direction, a lighter LSB half: 1.5 / (61.5 / 31) - 1
+    shares = binary_shares()
+    shares["na0"] *= 0.5
+    assert blocks.worst_weight_error(shares) == pytest.approx(-0.243902, abs=1e-5)
+
+
+def test_weight_error_keeps_the_worst_sign_in_either_order():
+    shares = binary_shares()
+    shares["pa4"] *= 1.01
+    shares["na0"] *= 0.5
+    assert blocks.worst_weight_error(shares) == pytest.approx(-0.243902, abs=1e-5)
+    shares = binary_shares()
+    shares["pb0"] *= 1.2
+    shares["nb3"] *= 0.995
+    assert blocks.worst_weight_error(shares) == pytest.approx(2.2 * 31 / 62.2 - 1, abs=1e-5)
+    # a uniform gain leaves the weights exact
+    shares = {name: 0.97 * value for name, value in binary_shares().items()}
+    assert blocks.worst_weight_error(shares) == pytest.approx(0, abs=1e-12)
+
+
+def test_weight_error_needs_every_half():
+    shares = binary_shares()
+    del shares["nb2"]
+    with pytest.raises(WaveformError, match="nb2"):
+        blocks.worst_weight_error(shares)
+    with pytest.raises(WaveformError, match="no charge"):
+        blocks.worst_weight_error({name: 0.0 for name in binary_shares()})
+
+
 def test_difference_read_where_the_mean_falls_through_the_level():
     time = [index * 1e-9 for index in range(40)]
     first = [1.2 - 0.05 * index for index in range(40)]
@@ -174,3 +213,13 @@ def test_predict_flip_with_few_codes_known():
     assert blocks.predict_flip({0: 1e-3}, 2, 1, 1.25e-3) == pytest.approx(3.5e-3)
     assert blocks.predict_flip({0: 1e-3, 1: 3e-3}, 3, 1, 1.25e-3) == pytest.approx(7e-3)
     assert blocks.predict_flip({0: 1e-3, 1: -1e-3}, 3, -1, 1.25e-3) == pytest.approx(-5e-3)
+
+
+def test_predict_flip_is_anchored_at_the_highest_code_read():
+    # shifts of 1, 2, 3 and 4.5 mV fit code / 0.97222 (the fitted slope is negative and kept
+    # at zero), which gives 4.1143 mV at code 4, so code 9 lies 0.3857 mV above the fit
+    known = {0: 0.0, 1: 1e-3, 2: 2e-3, 3: 3e-3, 4: 4.5e-3}
+    assert blocks.predict_flip(known, 9, 1, 1.25e-3) == pytest.approx(9.6429e-3, rel=1e-4)
+    assert blocks.predict_flip(known, 4, 1, 1.25e-3) == pytest.approx(4.5e-3)
+    mirrored = {code: 2e-3 - value for code, value in known.items()}
+    assert blocks.predict_flip(mirrored, 9, -1, 1.25e-3) == pytest.approx(2e-3 - 9.6429e-3, rel=1e-4)
