@@ -43,34 +43,9 @@ set_output_delay -clock clk -max [expr {0.2 * $period}] $result_outputs
 set_output_delay -clock clk -min 0.0 $result_outputs
 
 # COMPARATOR CLOCK
-# comp_clk is ~clk gated by comp_enable, which changes on the rising edge, and leaves as a forwarded clock.
+# comp_clk is ~clk through the latch clock gate, and leaves as a forwarded clock. The gate's own
+# Liberty checks time comp_enable against the falling clk edge at its latch.
 create_generated_clock -name comp_clk -source [get_ports clk] -invert -combinational [get_ports comp_clk]
-
-# The gate is one cell with an inverted enable input, which OpenSTA does not infer as a clock gate.
-# Data checks on that cell stand in for the gating check: comp_enable must change only after clk
-# has risen there and must settle before clk falls there, so comp_clk has no glitch.
-set gate_output [get_pins -of_objects [get_nets comp_clk] -filter "direction==output"]
-for {set stage 0} {$stage < 4} {incr stage} {
-    set gate_inputs [get_pins -of_objects [get_cells -of_objects $gate_output] -filter "direction==input"]
-    if {[llength $gate_inputs] > 1} {
-        break
-    }
-    set gate_output [get_pins -of_objects [get_nets -of_objects $gate_inputs] -filter "direction==output"]
-}
-foreach pin $gate_inputs {
-    if {[llength [get_property $pin clocks]] > 0} {
-        set gate_clock $pin
-    } else {
-        set gate_enable $pin
-    }
-}
-set_data_check -rise_from $gate_clock -to $gate_enable -hold 0.0
-set_data_check -fall_from $gate_clock -to $gate_enable -setup 0.0
-
-# OpenSTA pairs a data check one period early. These move the setup check to the next fall and the
-# hold check to the launching rise. It warns that the enable pin is no endpoint, and applies both.
-set_multicycle_path 1 -setup -to $gate_enable
-set_multicycle_path -1 -hold -to $gate_enable
 
 # DERATE
 set_timing_derate -early [expr {1.0 - $derate_percent / 100.0}]

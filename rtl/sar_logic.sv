@@ -211,7 +211,22 @@ module sar_logic (
     assign trim_n    = trim_side_p ? 5'd0 : trim_magnitude;
     assign trim_word = {trim_side_p, trim_magnitude};
 
-    // comp_enable changes only while clk is high, so the gated clock has no glitch
-    assign comp_clk = ~clk & comp_enable;
+    // The gate's latch is open only while clk is high, so comp_clk cannot glitch whatever the skew
+    // between the enable flop and the gate. Synthesis takes the kit's latch clock gate.
+    logic clk_n;
+
+    assign clk_n = ~clk;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 comp_clk_gate (.CLK(clk_n), .GATE(comp_enable), .GCLK(comp_clk));
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk_n)
+            enable_latched = comp_enable;
+
+    assign comp_clk = clk_n & enable_latched;
+`endif
 
 endmodule
