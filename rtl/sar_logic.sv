@@ -57,6 +57,7 @@ module sar_logic (
     logic       trim_side_p;
     logic [4:0] trim_magnitude;
     logic       decision_kept;
+    logic       searching;              // calibration steps that try a trim bit
 
     logic [4:0] final_magnitude;
 
@@ -73,6 +74,7 @@ module sar_logic (
             trial          <= 5'd0;
             trim_side_p    <= 1'b0;
             trim_magnitude <= 5'd0;
+            searching      <= 1'b0;
             sample         <= 1'b1;
             cal            <= 1'b1;
             cal_done       <= 1'b0;
@@ -95,9 +97,10 @@ module sar_logic (
                         sign           <= cmp_p;
                         trim_magnitude <= 5'b10000;
                         trial          <= 5'b10000;
+                        searching      <= 1'b1;
                     end
 
-                    if (step > 4'(CAL_SIGN) && step < 4'(CAL_LAST)) begin
+                    if (searching) begin
                         trim_magnitude <= (decision_kept ? trim_magnitude : trim_magnitude & ~trial)
                                           | (trial >> 1);
                         trial <= trial >> 1;
@@ -108,6 +111,7 @@ module sar_logic (
                         cal         <= 1'b0;
                         cal_done    <= 1'b1;
                         trial       <= 5'd0;
+                        searching   <= 1'b0;
                     end
 
                     if (step == 4'(CAL_LAST)) begin
