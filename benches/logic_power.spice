@@ -1,4 +1,4 @@
-logic_power: synthesised sar_logic on kit cells through calibration and two conversions at 1 MS/s
+logic_power: routed sar_logic on kit cells with its wire loads, through calibration and two conversions at 1 MS/s
 
 .include logic_power_header.spice
 .include logic_power_cells.spice
@@ -105,7 +105,8 @@ CTW0 TRIM_WORD0 0 10f
 
 * MEASURES
 * With reset released at 246 ns, frames start at 1030.5 ns and every microsecond after. Two are
-* averaged, because the kit cells cost about a minute of CPU for every 1 us simulated.
+* averaged, because the routed cells and their wire loads cost about 2.5 minutes of CPU for every
+* 1 us simulated.
 .save i(vlogic) i(vddd) v(valid) v(cal_done)
 .option klu
 .tran 1n 3.05u

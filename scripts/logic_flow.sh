@@ -9,12 +9,7 @@ results="$work/results/sky130hd/sar_logic/base"
 liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 # FLOW
-rm -rf "$work"
-mkdir -p "$work"
-cd "$work"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PROJECT_ROOT/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES=2 finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; exit 1; }
-cd "$PROJECT_ROOT"
+scripts/logic_route.sh "$work"
 
 # TIMING, ONE CORNER A SESSION
 for corner in ss_n40C_1v28 ff_n40C_1v95; do

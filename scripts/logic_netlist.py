@@ -38,6 +38,26 @@ def kit_subcircuits(text):
     return cells
 
 
+def spef_loads(text):
+    """{net: total capacitance in F} of a SPEF file, with the name map applied and escapes removed."""
+    scales = {"F": 1.0, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15}
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    if unit is None or unit.group(2).upper() not in scales:
+        raise NetlistError("the SPEF file has no capacitance unit")
+    scale = float(unit.group(1)) * scales[unit.group(2).upper()]
+
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.MULTILINE))
+    loads = {}
+    for name, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.MULTILINE):
+        try:
+            loads[names.get(name, name).replace("\\", "")] = float(value) * scale
+        except ValueError:
+            raise NetlistError(f"net {name} has the capacitance {value}")
+    if not loads:
+        raise NetlistError("the SPEF file has no nets")
+    return loads
+
+
 def port_nodes(module, order):
     """{bit: node} of the module's ports, and the ports as nodes in the given order.
 
@@ -63,7 +83,7 @@ def port_nodes(module, order):
     return nodes, listed
 
 
-def netlist(design, kit, top, order, extra=(), with_kit=True):
+def netlist(design, kit, top, order, extra=(), with_kit=True, loads=None):
     module = design["modules"].get(top)
     if module is None:
         raise NetlistError(f"no module {top} in the netlist")
@@ -119,8 +139,29 @@ def netlist(design, kit, top, order, extra=(), with_kit=True):
     lines = [kit[kind][1] for kind in sorted(used)] if with_kit else []
     lines.append(f".subckt {top} {' '.join(listed)} {' '.join(POWER)}")
     lines += instances
+    if loads:
+        lines += wire_loads(module, loads, node)
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
+
+
+def wire_loads(module, loads, node):
+    """One capacitor to ground a net, its routed total with coupling counted to ground as well."""
+    found = {}
+    for name, net in module.get("netnames", {}).items():
+        for position, bit in enumerate(net["bits"]):
+            key = name if len(net["bits"]) == 1 else f"{name}[{position}]"
+            if key in loads and bit not in CONSTANT:
+                found[key] = bit
+    missing = set(loads) - set(found)
+    if missing:
+        raise NetlistError(f"the SPEF file has nets that the netlist lacks: {sorted(missing)[:5]}")
+
+    capacitors = {}
+    for key, bit in found.items():
+        capacitors[bit] = max(capacitors.get(bit, 0.0), loads[key])
+    return [f"CWIRE{index} {node(bit)} VGND {capacitors[bit]:.4e}"
+            for index, bit in enumerate(sorted(capacitors))]
 
 
 def main(arguments):
@@ -131,14 +172,19 @@ def main(arguments):
     parser.add_argument("--ports", required=True, help="port names in subcircuit order")
     parser.add_argument("--extra", default="", help="more kit cells that the bench uses")
     parser.add_argument("--no-kit", action="store_true", help="leave the kit's cells to the simulator's setup")
+    parser.add_argument("--spef", help="routed parasitics, added as one capacitor to ground a net")
     options = parser.parse_args(arguments)
     try:
         with open(options.json) as source:
             design = json.load(source)
         with open(options.kit) as source:
             kit = kit_subcircuits(source.read())
+        loads = None
+        if options.spef:
+            with open(options.spef) as source:
+                loads = spef_loads(source.read())
         text = netlist(design, kit, options.top, options.ports.split(), options.extra.split(),
-                       not options.no_kit)
+                       not options.no_kit, loads)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"logic_netlist: {error}", file=sys.stderr)
         return 1

@@ -89,3 +89,65 @@ def test_split_bits_of_a_routed_netlist_keep_their_names():
     module["modules"]["top"]["netnames"] = {"step[2]": {"bits": [7], "hide_name": 0}}
     text = logic_netlist.netlist(module, kit, "top", ["a", "y"])
     assert "X0 step2 VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1" in text
+
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _007_
+*2 step\\[2\\]
+*3 y
+
+*D_NET *1 0.0021
+*CONN
+*END
+
+*D_NET *2 0.0153
+*END
+
+*D_NET *3 0.0040
+*END
+"""
+
+
+def routed(cells):
+    module = design(cells)
+    module["modules"]["top"]["netnames"] = {"_007_": {"bits": [5], "hide_name": 0},
+                                           "step[2]": {"bits": [7], "hide_name": 0},
+                                           "y": {"bits": [4], "hide_name": 0}}
+    return module
+
+
+def test_routed_capacitance_lands_on_its_net():
+    loads = logic_netlist.spef_loads(SPEF)
+    assert loads == pytest.approx({"_007_": 2.1e-15, "step[2]": 15.3e-15, "y": 4.0e-15})
+    kit = logic_netlist.kit_subcircuits(KIT)
+    cells = {"u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [5]}},
+             "u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [5], "Y": [7]}},
+             "u3": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [7], "Y": [4]}}}
+    text = logic_netlist.netlist(routed(cells), kit, "top", ["a", "y"], loads=loads)
+    assert "CWIRE0 y VGND 4.0000e-15" in text
+    assert "CWIRE1 _007_ VGND 2.1000e-15" in text
+    assert "CWIRE2 step2 VGND 1.5300e-14" in text
+    assert text.index("CWIRE2") < text.index(".ends top")
+
+
+def test_femtofarad_unit_scales():
+    loads = logic_netlist.spef_loads(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert loads["step[2]"] == pytest.approx(15.3e-18)
+
+
+def test_spef_that_does_not_fit_the_netlist_fails():
+    kit = logic_netlist.kit_subcircuits(KIT)
+    loads = logic_netlist.spef_loads(SPEF.replace("*3 y", "*3 z"))
+    with pytest.raises(NetlistError, match="lacks"):
+        logic_netlist.netlist(routed({}), kit, "top", ["a", "y"], loads=loads)
+    with pytest.raises(NetlistError, match="capacitance unit"):
+        logic_netlist.spef_loads(SPEF.replace("*C_UNIT 1 PF\n", ""))
+    with pytest.raises(NetlistError, match="no nets"):
+        logic_netlist.spef_loads("*C_UNIT 1 PF\n")
+    with pytest.raises(NetlistError, match="capacitance"):
+        logic_netlist.spef_loads(SPEF.replace("0.0153", "1.5e-2x"))
