@@ -51,9 +51,10 @@ blocks: layout
 CROSSINGS := benches/crossings.toml
 YIELD_SAMPLES := 200
 YIELD_JOBS ?= 2
+CROSSINGS_JOBS ?= 2
 
 crossings: cosim layout
-	-signoff run -j 2 $(CROSSINGS)
+	-signoff run -j $(CROSSINGS_JOBS) $(CROSSINGS)
 	$(PYTHON) scripts/records.py crossings build/signoff/crossings/spec/values.csv \
 	    "signoff run $(CROSSINGS)" "$$(git rev-parse --short HEAD)" > doc/crossings.rst
 
