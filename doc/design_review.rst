@@ -58,8 +58,8 @@ was eased for any of them.
      - Flow timed at ss_n40C_1v28 and the fastest Liberty with the decision
        25 ns after the falling edge. A gate-level ngspice run at ss_cold, and
        logic power from the synthesised netlist at 1.2 V.
-     - logic_setup_slack, logic_hold_slack, logic_power (not built yet, listed
-       in signoff/pending).
+     - logic_setup_slack, logic_hold_slack, logic_power (the routed netlist
+       with its clock tree and wire loads); make gate_level.
    * - R6
      - serious
      - At +29.5 LSB and ff_hot the error terms at their budgets sum to about
@@ -97,7 +97,9 @@ was eased for any of them.
        pair's current about five times at ss_cold.
      - Input common mode 0.5 V within 50 mV, stated in the datasheet. Benches
        run at 0.5 V.
-     - The recorded crossings at 0.45 and 0.55 V (not run yet, listed).
+     - The own row convert_low_common_mode at 0.45 V and ss_cold, with three
+       fixed-seed samples (listed while two of them miss); the recorded
+       crossings at 0.45 and 0.55 V (doc/crossings.rst).
    * - R11
      - minor
      - The multiplexer's switches to VCM hang on the top plates in conversion
@@ -140,11 +142,13 @@ below are from the schematic unless the extracted comparator is named.
      - The top-plate stray, about 150 fF a side, exceeded 1 Cu (82.8 fF), so no
        dummy fitted and the DAC ran 2.5 to 3 % short. The convert rows held at
        exactly their 1 LSB limit.
-     - Boosted sampler (5 fF on a plate), input pair of 7.7 um2 (59 fF with the
-       extracted comparator), unit grown to 5.3 um (119 fF a Cu) and a dummy
-       sized from the full-scale stray. Full-scale gain error +0.03, +0.12 and
-       -0.12 LSB at tt, ss_cold and ff_hot, so about 0.03 LSB of margin is left
-       at the corners, where the stray that does not follow the MIM weighs most.
+     - Boosted sampler (5 fF on a plate), unit grown to 5.3 um (119 fF a Cu) and
+       a dummy sized from the full-scale stray. The input pair was later widened
+       to 12.6 um2 for the 0.45 V common mode (79 fF a plate with the extracted
+       comparator), and the dummy shrank from 30.8 to 6.8 fF. Full-scale gain
+       error is +0.043, +0.145 and -0.139 LSB at tt, ss_cold and ff_hot, so only
+       about 0.005 LSB of margin is left. The margin goes to the spread between
+       the corners, where the stray that does not follow the MIM weighs most.
      - Own row dac_gain at every corner; convert with three samples a corner.
    * - F2
      - serious
@@ -157,10 +161,11 @@ below are from the schematic unless the extracted comparator is named.
      - serious
      - The sign-off run took 23 minutes on 8 cores, 142 of its 153 CPU-minutes in
        comp_offset.
-     - Bisection flip-point search (12 decisions a search, 2.91 us simulated)
-       and the default tolerance in adc_step. The boost's pump costs about half
-       of each converter deck, and comp_offset (91 to 127 s) and adc_step (96 s)
-       stay above their 40 s and 90 s targets (listed).
+     - Bisection flip-point search and the default tolerance in adc_step. The
+       offset deck now runs the comparator, VCM, the DAC held at mid and the
+       logic alone, with the servo's gate starting at the first search, which
+       brings comp_offset to 32 to 39 s a run. adc_step stays at 75 to 100 s
+       against its 90 s target (listed).
      - CI time of each landing; bench CPU times in the README.
    * - F4
      - minor
@@ -178,9 +183,12 @@ below are from the schematic unless the extracted comparator is named.
    * - F6
      - minor
      - The logic's outputs carry an assumed 400 ps in the co-simulation.
-     - Not fixed yet. The gate-level run of the synthesised logic is to give the
-       figure (listed in signoff/pending).
-     - None yet.
+     - The co-simulation carries the routed logic's output delays from the
+       gate-level run at ss_cold, in groups matched within 0.05 ns (4.8 ns to
+       comp_clk after clk falls, 5.7 to 8.9 ns to the other outputs). The
+       same figures serve every corner, because the kit has no Liberty at 1.2
+       or 1.3 V (listed).
+     - make gate_level; every converter deck.
    * - F7
      - minor
      - Supplies, clock and reset were typed twice, in adc_step and comp_offset.
@@ -192,7 +200,7 @@ below are from the schematic unless the extracted comparator is named.
        diode to an n-well at VDD is forward-biased.
      - The drivers run from VBOOST, a held rail from sar_boost, with their
        pull-ups in an n-well on VBOOST.
-     - droop_low_supply; boost_check (ripple, listed while above 50 mV).
+     - droop_low_supply; boost_check (ripple 13 to 25 mV).
    * - V2
      - serious
      - In conversion a PMOS VCM tie with its gate at VDD faced a plate at 1.0 V
@@ -211,10 +219,11 @@ below are from the schematic unless the extracted comparator is named.
      - serious
      - With the extracted comparator, 60 comp_offset runs of 100 to 150 s would
        take 34 to 40 minutes on 8 cores.
-     - Bisection search. Tightening the tolerance only around decisions was
-       tried and does not work in ngspice, which keeps the tolerance a transient
-       starts with. The 40 s target is missed with the extracted comparator
-       (91 s at tt, listed with its best figure).
+     - Bisection search, and a deck with the comparator, VCM, the DAC held at
+       mid and the logic only. Tightening the tolerance only around decisions
+       was tried and does not work in ngspice, which keeps the tolerance a
+       transient starts with. comp_offset takes 32 to 39 s a run with the
+       extracted comparator.
      - CI time of each landing.
    * - V5
      - minor
@@ -320,9 +329,13 @@ working by hand (cases C1 to C5).
        after a sleep with VCM drifted and the rail dipped.
      - The decks are kept as the harsher case. A 2 mV common-mode error moves the
        flip point far less than the 0.2 to 0.3 mV measured for a 10 mV sag (F5),
-       and offset_calibrated holds with it. The sleep-and-reset deck on the whole
-       converter is listed in signoff/pending.
-     - comp_offset at ss_cold; listed.
+       and offset_calibrated holds with it. wake_reset runs the whole converter
+       through a sleep in mid-conversion, with VCM drained to 0 V and VBOOST back
+       at VDD, a 1 us reset, calibration again and two conversions. Own rows
+       hold its code error, the change of trim word against power-up and its
+       calibration time at ss_cold with two fixed-seed samples.
+     - comp_offset at ss_cold; wake_reset (wake_convert, wake_trim_change,
+       wake_cal_time).
    * - C3
      - minor
      - The last decisions of each flip-point search are within 0.05 to 0.1 mV of
@@ -337,9 +350,12 @@ working by hand (cases C1 to C5).
      - The model bench runs the blocks without mismatch, so the model carries no
        capacitor mismatch and only the systematic offset. By hand, 200 draws of
        the kit's MIM matching give 37.64 to 37.73 dB against 37.73 dB ideal.
-     - Listed in signoff/pending: the model supports per-half capacitors and any
-       offset, and one fixed-seed mismatch sample is to feed it.
-     - None yet.
+     - The model bench runs its blocks with the kit's mismatch switched on: a
+       row's sample where the sign-off command gives one, and otherwise a draw
+       of its own with seed 101, clear of the rows' seeds. model_agree runs both
+       sides without mismatch, since each deck would draw other device values.
+     - sndr at every corner (offset_mv and dac_weight_error_lsb printed beside
+       it); model_agree.
    * - C5
      - minor
      - The plan gives sar_vcm no enable and puts no CAL_DONE buffer in the
