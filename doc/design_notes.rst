@@ -156,7 +156,43 @@ Low input common mode at ss_cold
    six code centres one code off, exactly at the convert limit. In that run cmp_p
    settled 25.0 and 26.2 ns after the comparator clock in two decisions, against
    9.8 ns at most at 0.55 V, so the pair's lower current at the low common mode
-   pushes decisions past the logic's capture. It is not mended yet and is listed.
+   pushes decisions past the logic's capture. The next entry gives what was done.
+
+Pair in weak inversion at 0.45 V
+   At a 0.45 V input common mode and ss_cold the input pair runs in weak inversion
+   with about a quarter of its current at 0.5 V, and in a StrongARM latch that
+   current drives regeneration as well as integration. A 12.6 um2 pair and an 8 um
+   tail take the slowest conversion decision there from 25 to 29 ns down to 23.5
+   to 25 ns after the comparator clock (adc_step, extracted). An LVT cascode gave
+   nothing, and an LVT tail gave 1.25 ns for its off-state leakage, so neither was
+   taken. With the routed logic's delays in the co-simulation, two of three
+   fixed-seed samples still capture a decision between logic levels, and the row
+   is listed.
+
+Kickback capacitor sized at ff_hot
+   With the wider pair the flip point at the sagged VCM moved 0.50 to 0.52 mV at
+   ff_hot, against 0.5 mV allowed. A 12 fF neutralising capacitor gives 0.39 mV. At
+   15 fF VCM overshoots upward and the shift returns to 0.50 mV.
+
+Trim range grows slowly with the unit
+   The range to code 30 at ss_cold grows only logarithmically with the trim load.
+   Trim units 19 % wider added 0.6 mV, while the wider pair took the range from
+   27.7 to 31.1 mV (comp_trim).
+
+Stretched layout crossed a track
+   The pair grows by moving every shape above three cut lines. The first cut at
+   11.25 um crossed the CAL met4 track and stretched it into a 3.8 um plate, which
+   LVS and the stray showed. The cut is now at 11.15 um, clear of any track.
+
+Kickback capacitor against the multiplexer
+   Grown in place, the neutralising capacitor came within 1.2 um of the
+   multiplexer's met3 (capm.2b_a, capm.11). It now grows down and outward.
+
+DAC gain after the wider pair
+   The larger comparator stray gave -0.335 LSB of gain error at ff_hot with the old
+   dummy. The dummy went from 30.8 to 6.8 fF, with the generator's floor lowered to
+   5 fF so that one is still drawn. The spread from ss_cold to ff_hot grew from
+   0.24 to 0.28 LSB, and about 0.005 LSB of margin is left.
 
 Boosted rail
 ------------
@@ -223,6 +259,18 @@ VCM after a long sleep
    every reset and would change VCM's impedance in calibration, so the datasheet
    asks for a reset of at least 1 us after a sleep instead.
 
+Pump power above its budget
+   The sampler's drivers and the rail draw 2.16 uW at tt against the plan's 2 uW,
+   and about 1 uW of it is the pump's switching at 16 MHz. A pump clocked at half
+   rate by a toggle flop draws 1.67 uW, but the loaded level then spreads further
+   against VDD across the corners. One lift capacitor can no longer land within
+   20 mV of it everywhere, and the slower pump closes the gap too slowly. The half
+   rate failed boost_startup at tt and ff_hot (1531 and 3531 ns), a smaller lift
+   fixed tt and not ff_hot (2531 ns), and an 85 fF flying capacitor with either
+   lift failed ff_hot or ss_cold (2531 or 1032 ns). The pump's charge a cycle and
+   its switching energy both follow the clock rate times the flying capacitance,
+   so the full-rate pump is kept and the budget is listed.
+
 Logic and co-simulation
 -----------------------
 
@@ -281,6 +329,39 @@ Gate-level top level after the split
    marker and cut the top level short. It now replaces only the control view's
    co-simulation core.
 
+Setup slack lost with the latch clock gate
+   With comp_clk from the kit's latch clock gate, the path from cmp_p to the trim
+   register came out at -0.08 ns at ss_n40C_1v28, against +0.395 ns before. The
+   old nor2b gate had made clock-tree synthesis split the tree, which gave every
+   flop 0.76 ns more latency, and cmp_p counts from the ideal edge. The resizer
+   could not repair it with a setup margin or footprint matching. A registered
+   flag for the calibration search steps shortens the trim register's logic, and
+   the slack is now 1.21 ns.
+
+Routed power bench timed out
+   The routed netlist with its wire loads takes about 7 CPU-minutes to simulate,
+   against 4.6 without them, and with the flow in the same bench the run passed its
+   10-minute limit. The limit is now 15 minutes.
+
+Logic power with the clock tree
+   logic_power on the synthesised netlist read 6.48 uW at tt. The routed netlist
+   with its clock tree, port buffers and SPEF wire loads reads 16.97 uW, so most
+   of the logic's power is the tree.
+
+Measured delays in the co-simulation
+   The co-simulation lumped 400 ps on every logic output. It now carries the
+   gate-level figures at ss_cold in eight groups. A first cut ran 0.07 to 0.16 ns
+   long, because the bridges and the input threshold add about 0.3 ns, not 0.2 ns.
+   A deck that repeats the gate-level measures on the co-simulation trimmed them
+   to within 0.05 ns.
+
+Co-simulation takes cmp_p late
+   The co-simulation takes cmp_p at the clock edge, but at ss_n40C_1v28 the routed
+   logic needs it at its port 5.8 ns before the rising edge (6.54 ns from the port
+   to code[1] and 1.54 ns of setup against 2.55 ns of clock latency). The
+   co-simulation therefore gives the comparator more time than the routed logic
+   does, and this is listed.
+
 Model
 -----
 
@@ -305,6 +386,12 @@ Sizing the model's circuit fault
    With the model's parameters, one missing unit of the P-side weight-16 A half
    costs 0.9 dB and two cost 3.1 dB, so neither fails the 33 dB row. The planted
    fault leaves four units out, which gives 31.2 dB at tt and ss_cold.
+
+A sample's offset slowed the trim search
+   With the kit's mismatch on, an offset of 4 to 5 mV cost three extra passes of
+   the first stage over three codes, because the guesses for codes 1 and 2 fell
+   outside their spans. Zero trim is now read alone first, and the fit is anchored
+   at the highest code read, which also saves 13 to 20 CPU seconds a corner.
 
 Benches
 -------
