@@ -7,7 +7,9 @@ Made outside CI at commit 1c614ef by this command, from its values file:
 
    signoff run benches/crossings.toml
 
-This page is written by scripts/records.py.
+Every run simulates the comparator's extracted layout with the other blocks from their
+schematics, although the sign-off command labels its rows as schematic. This page is
+written by scripts/records.py.
 
 ===================  ==================  ========  ====  =========
 Row                  Where               Value     Unit  Netlist

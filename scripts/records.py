@@ -64,7 +64,10 @@ def crossings_record(rows, command, commit):
     lines = [(row["row"], row["where"], number(row["value"]), row["unit"], row["netlist"]) for row in rows]
     out = ["Crossings of the ranges", "=======================", "",
            f"Made outside CI at commit {commit} by this command, from its values file:", "", "::", "",
-           f"   {command}", "", "This page is written by scripts/records.py.", ""]
+           f"   {command}", "",
+           "Every run simulates the comparator's extracted layout with the other blocks from their",
+           "schematics, although the sign-off command labels its rows as schematic. This page is",
+           "written by scripts/records.py.", ""]
     out += table(("Row", "Where", "Value", "Unit", "Netlist"), lines)
     return "\n".join(out) + "\n"
 
