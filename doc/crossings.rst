@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-Made outside CI at commit 1c614ef by this command, from its values file:
+Made outside CI at commit 8cc8563 by this command, from its values file:
 
 ::
 
