@@ -353,7 +353,8 @@ Measured delays in the co-simulation
    gate-level figures at ss_cold in eight groups. A first cut ran 0.07 to 0.16 ns
    long, because the bridges and the input threshold add about 0.3 ns, not 0.2 ns.
    A deck that repeats the gate-level measures on the co-simulation trimmed them
-   to within 0.05 ns.
+   to within 0.05 ns. The ss_cold figures serve every corner as the slowest case,
+   since the kit's Liberty stops at 1.28 V and no other corner has a measurement.
 
 Co-simulation takes cmp_p late
    The co-simulation takes cmp_p at the clock edge, but at ss_n40C_1v28 the routed

@@ -186,8 +186,8 @@ below are from the schematic unless the extracted comparator is named.
      - The co-simulation carries the routed logic's output delays from the
        gate-level run at ss_cold, in groups matched within 0.05 ns (4.8 ns to
        comp_clk after clk falls, 5.7 to 8.9 ns to the other outputs). The
-       same figures serve every corner, because the kit has no Liberty at 1.2
-       or 1.3 V (listed).
+       same figures serve every corner as the slowest case, because the kit has
+       no Liberty at 1.2 or 1.3 V.
      - make gate_level; every converter deck.
    * - F7
      - minor
