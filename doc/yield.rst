@@ -1,7 +1,7 @@
 Calibration yield at ss_cold
 ============================
 
-Fixed-seed mismatch samples of the comp_offset bench, made outside CI at commit d14c02b
+Fixed-seed mismatch samples of the comp_offset bench, made outside CI at commit 6419d35
 by this command:
 
 ::
@@ -19,8 +19,8 @@ Samples run                    200
 Samples measured               200
 Samples failed                 0
 Calibrated within 6 mV         200
-Calibrated within 3 mV         190
-Worst calibrated offset (mV)   4.249
-Least trim margin (codes)      26
-Longest calibration time (us)  0.7244
+Calibrated within 3 mV         200
+Worst calibrated offset (mV)   -2.208
+Least trim margin (codes)      25
+Longest calibration time (us)  0.7296
 =============================  ======
