@@ -8,11 +8,12 @@ module model_tb;
     localparam real FIRST_EDGE_NS = 30.5;
     localparam real STEP_NS       = 0.25;
     localparam int  POINTS        = 256;
+    localparam real FRAME_NS      = 1000.0;
 
     // STIMULUS
     real    vref = 1.0, reset_ns = 620.5, common_mode = 0.5;
-    real    sine_amplitude = 0.0, sine_hz = 0.0, sine_phase = 0.0;
-    integer conversions = 0;
+    real    sine_amplitude = 0.0, sine_hz = 0.0, sine_phase = 0.0, sine_skip_ns = 0.0;
+    integer conversions = 0, sampled_edges = 0;
     real    point_ns [POINTS], point_p [POINTS], point_n [POINTS];
     integer points = 0;
 
@@ -50,12 +51,16 @@ module model_tb;
                 else if (name == "sine_amplitude") sine_amplitude = first;
                 else if (name == "sine_hz") sine_hz = first;
                 else if (name == "sine_phase") sine_phase = first;
+                else if (name == "sine_skip_ns") sine_skip_ns = first;
+                else if (name == "sampled_edges") sampled_edges = integer'(first);
                 else $fatal(1, "unknown stimulus %s", name);
             end
         end
         $fclose(file);
-        if (conversions < 1)
+        if (conversions < 1 && sampled_edges < 1)
             $fatal(1, "%s asks for no conversions", stimulus_path);
+        if (sampled_edges > 0 && sine_hz <= 0.0)
+            $fatal(1, "%s samples no sine", stimulus_path);
 
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0)
@@ -77,7 +82,13 @@ module model_tb;
 
     // INPUT
     // A sine about the common mode, or straight lines between the points, whichever is given.
+    // The sine's own time runs sine_shift_ns ahead of the clock.
     real inp = 0.5, inn = 0.5;
+    real sine_shift_ns = 0.0;
+
+    function automatic real sine_angle(input real now);
+        return 2.0 * 3.14159265358979 * sine_hz * (now + sine_shift_ns) * 1e-9 + sine_phase;
+    endfunction
 
     function automatic real between(input real now, input bit side);
         int index;
@@ -96,7 +107,7 @@ module model_tb;
         real now, swing;
         now = $realtime;
         if (sine_hz > 0.0) begin
-            swing = 0.5 * sine_amplitude * $sin(2.0 * 3.14159265358979 * sine_hz * now * 1e-9 + sine_phase);
+            swing = 0.5 * sine_amplitude * $sin(sine_angle(now));
             inp = common_mode + swing;
             inn = common_mode - swing;
         end else begin
@@ -121,8 +132,34 @@ module model_tb;
     always @(posedge cal_done)
         $fdisplay(codes_file, "cal_done_ns %.3f\ntrim_word %0d", $realtime, trim_word);
 
+    // SAMPLED PLATES
+    // With sampled_edges set, the first sampling edge after calibration puts sine_phase on the
+    // next edge, and every edge after it moves the sine on by sine_skip_ns while the plates
+    // hold. The edges then see the phases of a sampling period of FRAME_NS plus sine_skip_ns.
+    // Each line holds the edge, the sine's angle there and the plates' difference in volts.
+    integer sampled = 0;
+    bit     anchored = 1'b0;
+
+    always @(negedge converter.sample) begin
+        if (sampled_edges > 0 && cal_done === 1'b1) begin
+            if (!anchored) begin
+                sine_shift_ns = -($realtime + FRAME_NS);
+                anchored = 1'b1;
+            end else begin
+                $fdisplay(codes_file, "sampled %.3f %.12f %.12f", $realtime, sine_angle($realtime),
+                          converter.top_p - converter.top_n);
+                sine_shift_ns = sine_shift_ns + sine_skip_ns;
+                sampled = sampled + 1;
+                if (sampled == sampled_edges) begin
+                    $fclose(codes_file);
+                    $finish;
+                end
+            end
+        end
+    end
+
     always @(negedge clk) begin
-        if (valid === 1'b1 && cal_done === 1'b1) begin
+        if (sampled_edges == 0 && valid === 1'b1 && cal_done === 1'b1) begin
             $fdisplay(codes_file, "code %.3f %0d", $realtime, code);
             recorded = recorded + 1;
             if (recorded == conversions) begin
@@ -134,8 +171,9 @@ module model_tb;
 
     initial begin
         #1;
-        #(reset_ns + 2000.0 + 1100.0 * conversions);
-        $fatal(1, "%0d of %0d conversions before the time limit", recorded, conversions);
+        #(reset_ns + 2000.0 + 1100.0 * (conversions + sampled_edges + 1));
+        $fatal(1, "%0d of %0d conversions and %0d of %0d sampling edges before the time limit",
+               recorded, conversions, sampled, sampled_edges);
     end
 
 endmodule

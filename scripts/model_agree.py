@@ -111,7 +111,7 @@ def transistor_codes(settings, points):
 # MODEL RECORD
 def model_codes(settings, points):
     """Codes of the model with parameters from its own block runs at the corner."""
-    path, _ = bench.model_parameters(settings)
+    path, _, _ = bench.model_parameters(settings)
     binary = bench.build_model(settings["folder"])
     codes_path = bench.run_model(settings["folder"], binary, path,
                                  step_stimulus(points, settings["vref"]), "model_agree_model")
@@ -123,8 +123,8 @@ def main():
         settings = bench.environment()
         settings["kit"] = bench.write_kit_cells(settings["folder"], settings["netlist"])
         points = step_points(CENTRES, settings["vref"])
-        transistor, invalid = transistor_codes(settings, points)
-        model = model_codes(settings, points)
+        (transistor, invalid), model = bench.together(lambda: transistor_codes(settings, points),
+                                                      lambda: model_codes(settings, points))
         difference = code_difference(transistor, model)
     except (bench.BenchError, WaveformError, sndr.RecordError, OSError, ValueError) as error:
         print(f"model_agree bench failed: {error}")
@@ -138,9 +138,7 @@ def main():
         print(f"model_agree bench failed: {invalid} captures of cmp_p between logic levels")
         return 1
     print(f"code_difference_lsb = {difference}")
-    for name, seconds in bench.CPU_SECONDS.items():
-        print(f"cpu_{name}_s = {seconds:.3g}")
-    print(f"cpu_command_s = {bench.command_seconds():.3g}")
+    bench.print_cpu_seconds()
     return 0
 
 

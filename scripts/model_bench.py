@@ -1,14 +1,18 @@
 """Block runs at one corner, the converter model's parameters from them, and its SNDR at Nyquist."""
 
+import concurrent.futures
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_blocks as blocks
+import sine_fit
 import sndr
 from waveform import WaveformError, read_wrdata
 
@@ -25,6 +29,16 @@ SAMPLES = 1024
 SIGNAL_BIN = 509
 SETTLING_CONVERSIONS = 6
 AMPLITUDE = 0.98                        # V differential peak, 0.18 dB under full scale
+
+# SAMPLED SINE
+# The sampler_hold bench's sine: 500 kHz, 1 V differential peak, read at 16 edges 1.125 us
+# apart, the first at 90 degrees. The model's edges are 1 us apart, so the testbench moves the
+# sine on by the other 125 ns while the plates hold.
+HELD_HZ = 500e3
+HELD_AMPLITUDE = 1.0
+HELD_EDGES = 16
+HELD_SKIP_NS = 125.0
+HELD_FIRST_ANGLE = 0.5 * math.pi
 
 # COMPARATOR STAGES
 # The latch is read code by code in stages of growing code, each stage's estimates fitted to
@@ -114,7 +128,17 @@ def write_kit_cells(folder, netlist):
     return path
 
 
+# DECK RUNS
+# Independent decks run two at a time, each ngspice on one thread. Each child is reaped with
+# os.wait4, so every deck's CPU time is its own even while another deck runs beside it.
+NGSPICE_AT_ONCE = 2
+
 CPU_SECONDS = {}
+_slots = threading.BoundedSemaphore(NGSPICE_AT_ONCE)
+_lock = threading.Lock()
+_running = {}
+_stopped = threading.Event()
+_failures = []
 
 
 def child_seconds():
@@ -128,23 +152,79 @@ def command_seconds():
     return usage.ru_utime + usage.ru_stime + child_seconds()
 
 
+def run_child(command, folder, log):
+    """Run one child to its end; return its exit status and its own CPU seconds."""
+    with _lock:
+        if _stopped.is_set():
+            raise BenchError(f"{os.path.basename(command[-1])} not started, another deck failed")
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _running[process.pid] = process
+    # The child is waited for without being reaped, so that stop_children never signals a
+    # pid that the system may already have given to another process.
+    os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+    with _lock:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        del _running[process.pid]
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def stop_children(error):
+    """Keep the first failure, kill every deck still running and start no more."""
+    with _lock:
+        if not _failures:
+            _failures.append(error)
+        _stopped.set()
+        for process in _running.values():
+            process.kill()
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in folder, failing on an ngspice error."""
-    started = child_seconds()
     path = os.path.join(folder, f"{name}.spice")
     with open(path, "w") as handle:
         handle.write(deck)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+    with _slots:
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            status, seconds = run_child(["ngspice", "-b", path], folder, log)
     with open(os.path.join(folder, f"{name}.log")) as log:
         text = log.read()
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line]
     if status != 0 or errors:
         raise BenchError(f"{name} failed (status {status}): " + "; ".join(errors[:3]))
-    CPU_SECONDS[name] = child_seconds() - started
+    CPU_SECONDS[name] = seconds
     return text
+
+
+def together(first, second):
+    """Run first here and second beside it, and return both results.
+
+    A failure on either side stops the other at once, and the first failure is raised.
+    """
+    def stop_on_failure(future):
+        if future.exception() is not None:
+            stop_children(future.exception())
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        beside = pool.submit(second)
+        beside.add_done_callback(stop_on_failure)
+        try:
+            result = first()
+        except Exception as error:
+            stop_children(error)
+            concurrent.futures.wait([beside])
+            raise _failures[0] from None
+        concurrent.futures.wait([beside])
+        if beside.exception() is not None:
+            raise _failures[0] from None
+        return result, beside.result()
+
+
+def print_cpu_seconds():
+    for name in sorted(CPU_SECONDS):
+        print(f"cpu_{name}_s = {CPU_SECONDS[name]:.3g}")
+    print(f"cpu_command_s = {command_seconds():.3g}")
 
 
 def template(name, settings, **fields):
@@ -333,15 +413,20 @@ def write_parameters(folder, values):
     return path
 
 
-def model_parameters(settings):
-    """Every block run at the corner; returns the parameters file and the headline figures."""
-    settings["kit"] = write_kit_cells(settings["folder"], settings["netlist"])
-    sampler = run_sampler(settings)
-    shares = run_dac(settings)
-    flips = run_comparator(settings)
-    noise_mv = run_noise(settings)
+def model_parameters(settings, build=False):
+    """Every block run at the corner; returns the parameters file, the headline figures and,
+    with build, the model's binary, built beside the comparator stages."""
+    if not settings.get("kit"):
+        settings["kit"] = write_kit_cells(settings["folder"], settings["netlist"])
+
+    def beside_comparator():
+        found = run_sampler(settings), run_dac(settings), run_noise(settings)
+        return found, build_model(settings["folder"]) if build else None
+
+    flips, ((sampler, shares, noise_mv), binary) = together(lambda: run_comparator(settings),
+                                                            beside_comparator)
     path = write_parameters(settings["folder"], parameters(settings, sampler, shares, flips, noise_mv))
-    return path, headline(sampler, shares, flips, noise_mv)
+    return path, headline(sampler, shares, flips, noise_mv), binary
 
 
 def nyquist_stimulus(vref):
@@ -350,26 +435,41 @@ def nyquist_stimulus(vref):
             f"common_mode 0.5\nsine_amplitude {AMPLITUDE * vref}\nsine_hz {frequency!r}\nsine_phase 0.3\n")
 
 
+def held_stimulus(vref):
+    return (f"vref {vref}\nreset_ns 620.5\nconversions 0\ncommon_mode 0.5\n"
+            f"sine_amplitude {HELD_AMPLITUDE}\nsine_hz {HELD_HZ!r}\nsine_phase {HELD_FIRST_ANGLE!r}\n"
+            f"sine_skip_ns {HELD_SKIP_NS}\nsampled_edges {HELD_EDGES}\n")
+
+
+def sampled_distortion(folder, binary, params_path, vref):
+    """Peak residual of the model's sampled plates against a fitted sine, in LSB."""
+    path = run_model(folder, binary, params_path, held_stimulus(vref), "sampled")
+    samples = sine_fit.read_sampled(path)
+    if len(samples) != HELD_EDGES:
+        raise BenchError(f"the model gave {len(samples)} sampled edges, not {HELD_EDGES}")
+    angles, values = zip(*samples)
+    return sine_fit.distortion_lsb(angles, values, 2 * vref / 64)
+
+
 def main():
     try:
         settings = environment()
         use_mismatch_sample(settings)
-        path, figures = model_parameters(settings)
+        path, figures, binary = model_parameters(settings, build=True)
         figures.append(("mismatch_seed", settings["mismatch_seed"]))
-        binary = build_model(settings["folder"])
         codes_path = run_model(settings["folder"], binary, path, nyquist_stimulus(settings["vref"]), "nyquist")
         codes = sndr.read_codes(codes_path)
         if len(codes) != SAMPLES + SETTLING_CONVERSIONS:
             raise BenchError(f"the model gave {len(codes)} codes, not {SAMPLES + SETTLING_CONVERSIONS}")
         figures.append(("sndr_db", sndr.sndr_db(codes[SETTLING_CONVERSIONS:], SIGNAL_BIN)))
-    except (BenchError, WaveformError, sndr.RecordError, OSError, ValueError) as error:
+        figures.append(("sampled_distortion_lsb",
+                        sampled_distortion(settings["folder"], binary, path, settings["vref"])))
+    except (BenchError, WaveformError, sndr.RecordError, sine_fit.FitError, OSError, ValueError) as error:
         print(f"model bench failed: {error}")
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    for name, seconds in CPU_SECONDS.items():
-        print(f"cpu_{name}_s = {seconds:.3g}")
-    print(f"cpu_command_s = {command_seconds():.3g}")
+    print_cpu_seconds()
     return 0
 
 
