@@ -136,9 +136,11 @@ module model_tb;
     // With sampled_edges set, the first sampling edge after calibration puts sine_phase on the
     // next edge, and every edge after it moves the sine on by sine_skip_ns while the plates
     // hold. The edges then see the phases of a sampling period of FRAME_NS plus sine_skip_ns.
-    // Each line holds the edge, the sine's angle there and the plates' difference in volts.
+    // Each line holds the edge, the sine's angle there and the plates' difference in volts. The
+    // plates are read 1 ps after the edge, once the model has added its pedestal.
     integer sampled = 0;
     bit     anchored = 1'b0;
+    real    edge_ns;
 
     always @(negedge converter.sample) begin
         if (sampled_edges > 0 && cal_done === 1'b1) begin
@@ -146,7 +148,9 @@ module model_tb;
                 sine_shift_ns = -($realtime + FRAME_NS);
                 anchored = 1'b1;
             end else begin
-                $fdisplay(codes_file, "sampled %.3f %.12f %.12f", $realtime, sine_angle($realtime),
+                edge_ns = $realtime;
+                #0.001;
+                $fdisplay(codes_file, "sampled %.3f %.12f %.12f", edge_ns, sine_angle(edge_ns),
                           converter.top_p - converter.top_n);
                 sine_shift_ns = sine_shift_ns + sine_skip_ns;
                 sampled = sampled + 1;

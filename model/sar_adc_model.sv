@@ -23,6 +23,7 @@ module sar_adc_model (
 
     // PARAMETERS FROM THE BLOCK RUNS
     localparam int LEVELS = 41;
+    localparam int PEDESTAL_LEVELS = 9;
 
     real source_ohm;
     real ron_level [LEVELS];            // V
@@ -34,6 +35,11 @@ module sar_adc_model (
     real offset_mv;                     // flip point with zero trim
     real flip_p_mv [32];                // flip point against the P trim code
     real flip_n_mv [32];
+    real pedestal_level_p [PEDESTAL_LEVELS];    // V
+    real pedestal_p [PEDESTAL_LEVELS];          // mV
+    real pedestal_level_n [PEDESTAL_LEVELS];
+    real pedestal_n [PEDESTAL_LEVELS];
+    integer pedestals = 0;
     real noise_uv;
     integer noise_seed;
     integer noise_state;
@@ -59,6 +65,22 @@ module sar_adc_model (
             else if (name == "noise_uv") noise_uv = value;
             else if (name == "noise_seed") noise_seed = integer'(value);
             else if ($sscanf(name, "ron_level_%d", index) == 1) ron_level[index] = value;
+            else if ($sscanf(name, "pedestal_p_level_%d", index) == 1) begin
+                pedestal_level_p[index] = value;
+                pedestals = pedestals + 1;
+            end
+            else if ($sscanf(name, "pedestal_p_mv_%d", index) == 1) begin
+                pedestal_p[index] = value;
+                pedestals = pedestals + 1;
+            end
+            else if ($sscanf(name, "pedestal_n_level_%d", index) == 1) begin
+                pedestal_level_n[index] = value;
+                pedestals = pedestals + 1;
+            end
+            else if ($sscanf(name, "pedestal_n_mv_%d", index) == 1) begin
+                pedestal_n[index] = value;
+                pedestals = pedestals + 1;
+            end
             else if ($sscanf(name, "ron_p_%d", index) == 1) ron_p[index] = value;
             else if ($sscanf(name, "ron_n_%d", index) == 1) ron_n[index] = value;
             else if ($sscanf(name, "cap_pa_%d", index) == 1) cap_pa[index] = value;
@@ -70,7 +92,11 @@ module sar_adc_model (
             else $fatal(1, "unknown model parameter %s", name);
         end
         $fclose(file);
-        if (count != 6 + 3 * LEVELS + 20 + 2 * 31)
+        // The pedestal tables may be left out as a whole, for a sampler without a pedestal.
+        if (pedestals != 0 && pedestals != 4 * PEDESTAL_LEVELS)
+            $fatal(1, "%s holds %0d of the %0d pedestal parameters", path, pedestals,
+                   4 * PEDESTAL_LEVELS);
+        if (count != 6 + 3 * LEVELS + 20 + 2 * 31 + pedestals)
             $fatal(1, "%s holds %0d parameters", path, count);
         flip_p_mv[0] = offset_mv;
         flip_n_mv[0] = offset_mv;
@@ -116,6 +142,17 @@ module sar_adc_model (
         return values[LEVELS - 1];
     endfunction
 
+    // SAMPLER PEDESTAL AGAINST LEVEL
+    function automatic real pedestal_at(input real levels [PEDESTAL_LEVELS],
+                                        input real values [PEDESTAL_LEVELS], input real level);
+        if (level <= levels[0]) return values[0];
+        for (int index = 1; index < PEDESTAL_LEVELS; index++)
+            if (level <= levels[index])
+                return values[index - 1] + (values[index] - values[index - 1])
+                       * (level - levels[index - 1]) / (levels[index] - levels[index - 1]);
+        return values[PEDESTAL_LEVELS - 1];
+    endfunction
+
     // TOP PLATES
     // A bottom-plate move shifts a plate by its capacitive share, in hold and in tracking alike.
     // While SAMPLE is high each plate relaxes toward its source as a first-order lag.
@@ -143,6 +180,14 @@ module sar_adc_model (
                     * plate_total(cap_na, cap_nb, cap_n_fixed) * 1e-15 * 1e9;
             top_p = top_p + (INP - top_p) * (1.0 - $exp(-STEP_NS / tau_p));
             top_n = top_n + (INN - top_n) * (1.0 - $exp(-STEP_NS / tau_n));
+        end
+    end
+
+    // At the sampling edge each plate steps by the pedestal read at its own level.
+    always @(negedge sample) begin : pedestal
+        if (pedestals != 0) begin
+            top_p = top_p + 1e-3 * pedestal_at(pedestal_level_p, pedestal_p, top_p);
+            top_n = top_n + 1e-3 * pedestal_at(pedestal_level_n, pedestal_n, top_n);
         end
     end
 

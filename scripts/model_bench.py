@@ -249,6 +249,11 @@ def run_sampler(settings):
     return blocks.sampler_parameters(waveforms(folder, "sampler_ron"))
 
 
+def run_pedestal(settings):
+    text = run_ngspice(settings["folder"], "sampler_pedestal", template("sampler_pedestal", settings))
+    return blocks.pedestal_parameters(text)
+
+
 def run_dac(settings):
     folder = settings["folder"]
     sources, moves = blocks.move_plan(settings["vdd"])
@@ -331,9 +336,12 @@ def run_noise(settings):
 
 
 # PARAMETERS
-def parameters(settings, sampler, shares, flips, noise_mv):
+def parameters(settings, sampler, shares, flips, noise_mv, pedestal):
     ron_p, ron_n, plate_p, plate_n = sampler
     values = [("source_ohm", blocks.SOURCE_OHM)]
+    for side, (levels, steps) in zip("pn", pedestal):
+        for index, (level, step) in enumerate(zip(levels, steps)):
+            values += [(f"pedestal_{side}_level_{index}", level), (f"pedestal_{side}_mv_{index}", step * 1e3)]
     for side, plate in (("p", plate_p), ("n", plate_n)):
         switched = 0.0
         for kind in "ab":
@@ -420,12 +428,13 @@ def model_parameters(settings, build=False):
         settings["kit"] = write_kit_cells(settings["folder"], settings["netlist"])
 
     def beside_comparator():
-        found = run_sampler(settings), run_dac(settings), run_noise(settings)
+        found = run_sampler(settings), run_dac(settings), run_noise(settings), run_pedestal(settings)
         return found, build_model(settings["folder"]) if build else None
 
-    flips, ((sampler, shares, noise_mv), binary) = together(lambda: run_comparator(settings),
-                                                            beside_comparator)
-    path = write_parameters(settings["folder"], parameters(settings, sampler, shares, flips, noise_mv))
+    flips, ((sampler, shares, noise_mv, pedestal), binary) = together(lambda: run_comparator(settings),
+                                                                      beside_comparator)
+    path = write_parameters(settings["folder"],
+                            parameters(settings, sampler, shares, flips, noise_mv, pedestal))
     return path, headline(sampler, shares, flips, noise_mv), binary
 
 

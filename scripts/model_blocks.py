@@ -1,7 +1,9 @@
 """Model parameters from the block runs: sampler resistance, DAC halves, comparator flip points."""
 
 import bisect
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -17,6 +19,9 @@ BITS = [4, 3, 2, 1, 0]
 # which spans a whole cycle of the boost pump.
 RON_WINDOW = 31.25e-9
 PLATE_SPAN = (0.2, 0.8)
+
+# SAMPLER PEDESTAL
+PEDESTAL_SLOTS = 9
 
 # DAC MOVES
 MOVE_FIRST = 1.05e-6
@@ -95,6 +100,30 @@ def sampler_parameters(waveforms):
     ron_p, plate_p = side_resistance(waveforms, "v(INP_SRC)", "v(INP)", "v(TOPP)", "rise")
     ron_n, plate_n = side_resistance(waveforms, "v(INN_SRC)", "v(INN)", "v(TOPN)", "fall")
     return ron_p, ron_n, plate_p, plate_n
+
+
+def pedestal_parameters(text):
+    """Each side's (levels, pedestals) from the pedestal deck's log, levels rising, in V."""
+    rows = re.findall(r"^pedestal (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
+    if [int(row[0]) for row in rows] != list(range(PEDESTAL_SLOTS)):
+        raise WaveformError(f"the pedestal deck printed {len(rows)} rows, not slots 0 to "
+                            f"{PEDESTAL_SLOTS - 1} in order")
+    try:
+        values = [[float(field) for field in row[1:]] for row in rows]
+    except ValueError:
+        raise WaveformError("the pedestal deck printed a reading that is not a number") from None
+    if not all(math.isfinite(value) for row in values for value in row):
+        raise WaveformError("the pedestal deck printed a reading that is not finite")
+    sides = []
+    for first in (0, 2):
+        pairs = sorted((row[first], row[first + 1]) for row in values)
+        levels = [level for level, _ in pairs]
+        if any(high - low < 0.05 for low, high in zip(levels, levels[1:])):
+            raise WaveformError("the pedestal levels do not step apart")
+        if any(abs(step) > 0.05 for _, step in pairs):
+            raise WaveformError("a pedestal of more than 50 mV")
+        sides.append((levels, [step for _, step in pairs]))
+    return sides
 
 
 def move_plan(vdd):

@@ -223,3 +223,34 @@ def test_predict_flip_is_anchored_at_the_highest_code_read():
     assert blocks.predict_flip(known, 4, 1, 1.25e-3) == pytest.approx(4.5e-3)
     mirrored = {code: 2e-3 - value for code, value in known.items()}
     assert blocks.predict_flip(mirrored, 9, -1, 1.25e-3) == pytest.approx(2e-3 - 9.6429e-3, rel=1e-4)
+
+
+# SAMPLER PEDESTAL
+def pedestal_log(rows=None):
+    if rows is None:
+        rows = [(index, 0.125 * index, -2e-3 + 0.4e-3 * index, 1 - 0.125 * index, 1e-3 - 0.4e-3 * index)
+                for index in range(9)]
+    lines = ["Circuit: pedestal", "p_before_0 = 1.0e-06"]
+    lines += ["pedestal " + " ".join(str(field) for field in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def test_pedestal_tables_rise_in_level_on_both_sides():
+    (levels_p, steps_p), (levels_n, steps_n) = blocks.pedestal_parameters(pedestal_log())
+    assert levels_p == pytest.approx([0.125 * index for index in range(9)])
+    assert steps_p[0] == pytest.approx(-2e-3) and steps_p[8] == pytest.approx(1.2e-3)
+    # the N side falls as the P side rises, so its table is the slots in reverse
+    assert levels_n == pytest.approx([0.125 * index for index in range(9)])
+    assert steps_n[0] == pytest.approx(1e-3 - 3.2e-3) and steps_n[8] == pytest.approx(1e-3)
+
+
+def test_missing_or_garbled_pedestal_rows_fail():
+    good = [(index, 0.125 * index, 1e-3, 1 - 0.125 * index, -1e-3) for index in range(9)]
+    for rows, message in ((good[:8], "8 rows"), (good[1:] + good[:1], "in order"),
+                          (good[:4] + [(4, 0.5, "nan", 0.5, 0.0)] + good[5:], "finite"),
+                          (good[:4] + [(4, 0.5, 1e-3, 0.5, 0.2)] + good[5:], "50 mV"),
+                          (good[:4] + [(4, 0.375, 1e-3, 0.5, 0.0)] + good[5:], "step apart")):
+        with pytest.raises(WaveformError, match=message):
+            blocks.pedestal_parameters(pedestal_log(rows))
+    with pytest.raises(WaveformError, match="0 rows"):
+        blocks.pedestal_parameters("pedestal 0 0.0 1e-3\n")
