@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import threading
@@ -160,3 +161,18 @@ def test_a_failure_beside_the_decks_stops_them(fake_ngspice):
     with pytest.raises(ValueError, match="garbled"):
         bench.together(deck_run(fake_ngspice, "long", "sleep 30"), broken)
     assert time.monotonic() - started < 10
+
+
+# SAMPLED SINE
+def test_held_sine_is_sampler_holds():
+    stimulus = dict(line.split() for line in bench.held_stimulus(1.0).splitlines())
+    assert float(stimulus["sine_hz"]) == 500e3 and float(stimulus["sine_amplitude"]) == 1.0
+    assert int(stimulus["sampled_edges"]) == 16 and int(stimulus["conversions"]) == 0
+    # 1 us frames plus the skip give sampler_hold's 1.125 us, so the 16 edges fall on every
+    # sixteenth of the sine's cycle once, starting at 90 degrees
+    period = 1e-6 + float(stimulus["sine_skip_ns"]) * 1e-9
+    assert period == pytest.approx(1.125e-6)
+    sixteenths = sorted(round((float(stimulus["sine_phase"]) / (2 * math.pi) + 500e3 * period * number)
+                              * 16) % 16 for number in range(16))
+    assert sixteenths == list(range(16))
+    assert float(stimulus["sine_phase"]) == pytest.approx(math.pi / 2)
