@@ -394,6 +394,22 @@ A sample's offset slowed the trim search
    outside their spans. Zero trim is now read alone first, and the fit is anchored
    at the highest code read, which also saves 13 to 20 CPU seconds a corner.
 
+Pedestal against level missing
+   The model tracked each plate with the sampler's resistance against level only,
+   and on sampler_hold's load it gave a third of the transistors' sampled sine
+   distortion at ff_hot (0.0049 against 0.0161 LSB). There the sampling pedestal is
+   compressive, 8 mV/V at small levels against 5.7 mV/V at full scale, and it
+   outweighs the lag. A pedestal block run on the real top-plate load now feeds a
+   step at each sampling edge. On sampler_hold's load (model_hold_load) the model
+   gives 0.0961, 0.0164 and 0.0210 LSB at ss_cold, ff_hot and tt, against 0.0976,
+   0.0161 and 0.0153 LSB on transistors, so it errs 0.006 LSB high at tt. On the
+   converter's own load the model reads 0.14 LSB at ss_cold, which the short
+   transistor Nyquist record cannot resolve.
+
+Testbench and model raced at the sampling edge
+   The testbench read the plates on the same edge on which the model applies its
+   pedestal, so their order was undefined. The testbench reads 1 ps after the edge.
+
 Benches
 -------
 
