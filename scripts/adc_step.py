@@ -117,7 +117,13 @@ def measure(waveforms):
     figures = [("captures", len(edges)), ("invalid_captures", invalid),
                ("cal_time_us", cal_time * 1e6), ("trim_word", trim),
                ("trim_magnitude", trim % 32)]
-    worst = 0
+    conversion, withheld = conversion_figures(results, lsb, invalid)
+    return figures + conversion, withheld
+
+
+def conversion_figures(results, lsb, invalid):
+    """Each conversion's input, code and error, then the worst error unless a capture was invalid."""
+    figures, worst = [], 0
     for number, (differential, code) in enumerate(results, start=1):
         ideal = ideal_code(differential, lsb)
         error = code - ideal
@@ -125,12 +131,9 @@ def measure(waveforms):
         figures += [(f"input_{number}_lsb", differential / lsb), (f"code_{number}", code),
                     (f"ideal_{number}", ideal), (f"error_{number}_lsb", error)]
 
-    withheld = None
     if invalid:
-        withheld = f"{invalid} captures of cmp_p between logic levels"
-    else:
-        figures.append(("code_error_lsb", worst))
-    return figures, withheld
+        return figures, f"{invalid} captures of cmp_p between logic levels"
+    return figures + [("code_error_lsb", worst)], None
 
 
 def main(arguments):

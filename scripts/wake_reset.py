@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adc_step import (CYCLE, capture_edges, conversions, decision_at, ideal_code, word_at)
+from adc_step import (CYCLE, capture_edges, conversion_figures, conversions, decision_at, word_at)
 from waveform import WaveformError, column, crossings, first_after, report, value_at
 
 CONVERSIONS = 2
@@ -75,20 +75,9 @@ def measure(waveforms):
 
     figures.append(("trim_change_codes", abs(signed(trim_wake) - signed(trim_power_up))))
 
-    worst = 0
-    for number, (differential, code) in enumerate(conversions(waveforms, second, CONVERSIONS, lsb, vdd),
-                                                  start=1):
-        ideal = ideal_code(differential, lsb)
-        worst = max(worst, abs(code - ideal))
-        figures += [(f"input_{number}_lsb", differential / lsb), (f"code_{number}", code),
-                    (f"ideal_{number}", ideal)]
-
-    withheld = None
-    if invalid:
-        withheld = f"{invalid} captures of cmp_p between logic levels"
-    else:
-        figures.append(("code_error_lsb", worst))
-    return figures, withheld
+    results = conversions(waveforms, second, CONVERSIONS, lsb, vdd)
+    conversion, withheld = conversion_figures(results, lsb, invalid)
+    return figures + conversion, withheld
 
 
 def main(arguments):
