@@ -57,6 +57,16 @@ def word_at(time, word, instant):
     return value
 
 
+def converter_captures(waveforms, start):
+    """A converter deck's capture edges after start, and how many find cmp_p between logic levels."""
+    time = column(waveforms, "time")
+    vdd = column(waveforms, "v(VDDA)")[-1]
+    edges = capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
+                          column(waveforms, "v(xadc.clkc)"), vdd, start)
+    decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
+    return edges, sum(1 for edge in edges if decision_at(time, decisions, edge, vdd) is None)
+
+
 def calibration_time(time, reset, cal_done, vdd):
     """Reset release to cal_done, in seconds."""
     releases = crossings(time, reset, vdd / 2, "rise")
@@ -104,12 +114,9 @@ def measure(waveforms):
     release, done, cal_time = calibration_time(
         time, column(waveforms, "v(RST_SRC)"), column(waveforms, "v(CAL_DONE_LEVEL)"), vdd)
 
-    edges = capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
-                          column(waveforms, "v(xadc.clkc)"), vdd, release)
+    edges, invalid = converter_captures(waveforms, release)
     if not edges:
         raise WaveformError("the comparator is never clocked")
-    decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
-    invalid = sum(1 for edge in edges if decision_at(time, decisions, edge, vdd) is None)
 
     trim = word_at(time, column(waveforms, "v(TRIM_VALUE)"), done + CYCLE / 2)
     results = conversions(waveforms, done, CONVERSIONS, lsb, vdd)

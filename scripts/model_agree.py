@@ -100,10 +100,7 @@ def transistor_codes(settings, points):
     release, done, _ = adc_step.calibration_time(
         time, column(waveforms, "v(RST_SRC)"),
         column(waveforms, "v(CAL_DONE_LEVEL)"), vdd)
-    edges = adc_step.capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
-                                   column(waveforms, "v(xadc.clkc)"), vdd, release)
-    decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
-    invalid = sum(1 for edge in edges if adc_step.decision_at(time, decisions, edge, vdd) is None)
+    _, invalid = adc_step.converter_captures(waveforms, release)
     results = adc_step.conversions(waveforms, done, len(CENTRES), lsb, vdd)
     return [code for _, code in results], invalid
 

@@ -21,10 +21,7 @@ def measure(waveforms):
 
     release, done, _ = adc_step.calibration_time(
         time, column(waveforms, "v(RST_SRC)"), column(waveforms, "v(CAL_DONE_LEVEL)"), vdd)
-    edges = adc_step.capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
-                                   column(waveforms, "v(xadc.clkc)"), vdd, release)
-    decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
-    invalid = sum(1 for edge in edges if adc_step.decision_at(time, decisions, edge, vdd) is None)
+    edges, invalid = adc_step.converter_captures(waveforms, release)
     codes = [code for _, code in adc_step.conversions(waveforms, done, CONVERSIONS, lsb, vdd)]
 
     figures = [("captures", len(edges)), ("invalid_captures", invalid)]

@@ -1,6 +1,12 @@
 """Peak residual of sampled plate voltages against a fitted sine, as the sampler_hold bench measures it."""
 
 import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from sndr import keyed_lines
 
 
 class FitError(Exception):
@@ -40,18 +46,8 @@ def distortion_lsb(angles, values, lsb):
 
 def read_sampled(path):
     """(angle, volts) of each 'sampled TIME_NS ANGLE VOLTS' line in a model record."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}") from error
-
     samples = []
-    for number, fields in enumerate(lines, start=1):
-        if fields[0] != "sampled":
-            continue
-        if len(fields) != 4:
-            raise FitError(f"{path} line {number} is not 'sampled time angle volts'")
+    for number, fields in keyed_lines(path, "sampled time angle volts", FitError):
         try:
             _, angle, volts = (float(field) for field in fields[1:])
         except ValueError:

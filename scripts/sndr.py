@@ -43,20 +43,29 @@ def sndr_db(samples, signal_bin):
     return 10 * math.log10(signal / rest)
 
 
-def read_codes(path):
-    """Codes of a model record: lines 'code TIME_NS VALUE', other keyed lines ignored."""
+def keyed_lines(path, shape, error):
+    """(line number, fields) of each line of a model record whose first field is shape's.
+
+    shape names the fields, as in 'code time value'. Lines with other keys are passed over, a
+    keyed line must hold as many fields as shape, and any fault is raised as error.
+    """
+    key, width = shape.split()[0], len(shape.split())
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from error
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from failure
+    found = [(number, fields) for number, fields in enumerate(lines, start=1) if fields[0] == key]
+    for number, fields in found:
+        if len(fields) != width:
+            raise error(f"{path} line {number} is not '{shape}'")
+    return found
 
+
+def read_codes(path):
+    """Codes of a model record: lines 'code TIME_NS VALUE', other keyed lines ignored."""
     codes = []
-    for number, fields in enumerate(lines, start=1):
-        if fields[0] != "code":
-            continue
-        if len(fields) != 3:
-            raise RecordError(f"{path} line {number} is not 'code time value'")
+    for number, fields in keyed_lines(path, "code time value", RecordError):
         try:
             value = int(fields[2])
             float(fields[1])

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adc_step import (CYCLE, capture_edges, conversion_figures, conversions, decision_at, word_at)
+from adc_step import CYCLE, conversion_figures, conversions, converter_captures, word_at
 from waveform import WaveformError, column, crossings, first_after, report, value_at
 
 CONVERSIONS = 2
@@ -55,12 +55,9 @@ def measure(waveforms):
     vcm = column(waveforms, "v(xadc.vcm)")
     boost = column(waveforms, "v(xadc.vboost)")
 
-    edges = capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
-                          column(waveforms, "v(xadc.clkc)"), vdd, wake)
+    edges, invalid = converter_captures(waveforms, wake)
     if not edges:
         raise WaveformError("the comparator is never clocked after waking")
-    decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
-    invalid = sum(1 for edge in edges if decision_at(time, decisions, edge, vdd) is None)
 
     figures = [("vcm_at_assert_v", value_at(time, vcm, assertion)),
                ("boost_lift_at_assert_v", value_at(time, boost, assertion) - vdd),
