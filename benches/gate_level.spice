@@ -38,7 +38,7 @@ BTRIAL TRIAL 0 V = min(v(xadc.l_pa4), v(xadc.l_na4))
 .control
 set num_threads=1
 option klu
-save v(xadc.xcontrol.clk_in) v(xadc.l_sample) v(xadc.xcontrol.l_cal) v(xadc.xcontrol.l_clkc) v(xadc.xcontrol.l_clr) v(TRIAL)
+save v(xadc.xcontrol.clk_in) v(xadc.l_sample) v(xadc.xcontrol.l_cal) v(xadc.clkc) v(xadc.xcontrol.l_clr) v(TRIAL)
 + v(CAL_DONE) v(TRIM_FIRST) v(VALID) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDDA)
 
 * The step is held to 0.25 ns because the logic here is kit cells, not events. With steps of
@@ -57,7 +57,7 @@ meas tran t_cal when v(xadc.xcontrol.l_cal)=$&vhalf fall=1 td=621n
 meas tran t_cal_done when v(CAL_DONE)=$&vhalf rise=1 td=621n
 meas tran t_sample when v(xadc.l_sample)=$&vhalf fall=1 td=$&t_cal_done
 meas tran t_trial when v(TRIAL)=$&vhalf fall=1 td=$&t_sample
-meas tran t_clkc when v(xadc.xcontrol.l_clkc)=$&vhalf rise=1 td=$&t_sample
+meas tran t_clkc when v(xadc.clkc)=$&vhalf rise=1 td=$&t_sample
 meas tran t_valid when v(VALID)=$&vhalf rise=1 td=$&t_sample
 
 let from_clr = t_clr - half_cycle

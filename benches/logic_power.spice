@@ -37,7 +37,7 @@ XIN_TV0 0 0 0 VDDD VDDD TV0 sky130_fd_sc_hd__buf_2
 
 * LOGIC
 XLOGIC CLK_IN RST_N_IN CMPP_IN TEST_IN TRIM_LOAD_IN TV5 TV4 TV3 TV2 TV1 TV0
-+ L_SAMPLE L_CAL L_CLKC L_CLR L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0
++ L_SAMPLE L_CAL L_COMP_ENABLE L_CLR L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0
 + L_NA4 L_NA3 L_NA2 L_NA1 L_NA0 L_NB4 L_NB3 L_NB2 L_NB1 L_NB0
 + L_TP4 L_TP3 L_TP2 L_TP1 L_TP0 L_TN4 L_TN3 L_TN2 L_TN1 L_TN0
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID L_CAL_DONE
@@ -53,7 +53,6 @@ CLOAD out 0 10f
 
 XOUT_SAMPLE L_SAMPLE SAMPLE VDDD driver
 XOUT_CAL L_CAL CAL VDDD driver
-XOUT_CLKC L_CLKC CLKC VDDD driver
 XOUT_CLR L_CLR CLR VDDD driver
 XOUT_VCM_OFF L_CAL_DONE CAL_DONE VDDD driver
 XOUT_PA4 L_PA4 PA4 VDDD driver
@@ -86,6 +85,13 @@ XOUT_TN3 L_TN3 TRIMN3 VDDD driver
 XOUT_TN2 L_TN2 TRIMN2 VDDD driver
 XOUT_TN1 L_TN1 TRIMN1 VDDD driver
 XOUT_TN0 L_TN0 TRIMN0 VDDD driver
+
+* COMPARATOR CLOCK GATE
+* As in the control view, on the buffered clock pin, loaded by 20 fF (estimate) for the
+* comparator's tail and reset gates and their wire.
+XCLK_INV CLK_IN 0 0 VDDD VDDD CLK_B sky130_fd_sc_hd__clkinv_2
+XCLK_GATE CLK_B L_COMP_ENABLE 0 0 VDDD VDDD CLKC sky130_fd_sc_hd__dlclkp_4
+CCLKC CLKC 0 20f
 
 * RESULT LOADS
 * The receiver's registers and wire on the result word, 10 fF each (estimate).

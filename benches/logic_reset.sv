@@ -14,7 +14,7 @@ module logic_reset;
     logic       trim_load = 1'b0;
     logic [5:0] trim_value = 6'b100101;
 
-    logic       sample, cal, comp_clk, comp_clr, valid, cal_done;
+    logic       sample, cal, comp_enable, comp_clr, valid, cal_done;
     logic [4:0] dac_pa, dac_pb, dac_na, dac_nb, trim_p, trim_n;
     logic [5:0] code, trim_word;
 
@@ -24,7 +24,7 @@ module logic_reset;
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
 
-    assign outputs = {sample, cal, comp_clk, comp_clr, dac_pa, dac_pb, dac_na, dac_nb,
+    assign outputs = {sample, cal, comp_enable, comp_clr, dac_pa, dac_pb, dac_na, dac_nb,
                       trim_p, trim_n, code, valid, cal_done, trim_word};
 
     string names [OUTPUT_BITS];
@@ -35,7 +35,7 @@ module logic_reset;
         foreach (names[i]) names[i] = "";
         names[index--] = "sample";
         names[index--] = "cal";
-        names[index--] = "comp_clk";
+        names[index--] = "comp_enable";
         names[index--] = "comp_clr";
         for (int bit_index = 4; bit_index >= 0; bit_index--) names[index--] = $sformatf("dac_pa[%0d]", bit_index);
         for (int bit_index = 4; bit_index >= 0; bit_index--) names[index--] = $sformatf("dac_pb[%0d]", bit_index);

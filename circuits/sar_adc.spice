@@ -80,6 +80,12 @@ XIN_TV2 TRIM_VALUE2 VSS VSS VDDD VDDD TRIM_VALUE2_IN sky130_fd_sc_hd__buf_2
 XIN_TV1 TRIM_VALUE1 VSS VSS VDDD VDDD TRIM_VALUE1_IN sky130_fd_sc_hd__buf_2
 XIN_TV0 TRIM_VALUE0 VSS VSS VDDD VDDD TRIM_VALUE0_IN sky130_fd_sc_hd__buf_2
 
+* COMPARATOR CLOCK GATE
+* CLKC is gated here on the buffered clock pin rather than inside the routed block, so it skips
+* the block's clock tree. The latch holds the enable from clk falling and is open while clk is high.
+XCLK_INV CLK_IN VSS VSS VDDD VDDD CLK_B sky130_fd_sc_hd__clkinv_2 $ 0.3 ns into the gate alone
+XCLK_GATE CLK_B L_COMP_ENABLE VSS VSS VDDD VDDD CLKC sky130_fd_sc_hd__dlclkp_4 $ drives the tail itself, 0.65 ns faster than the _2
+
 * comparator outputs, equally loaded
 XIN_CMPP CMPP VSS VSS VDDD VDDD CMPP_IN sky130_fd_sc_hd__buf_2
 XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
@@ -96,7 +102,7 @@ XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 * so the ss_cold delays are used at every corner as the conservative case. The trim word takes
 * the trim outputs' delay and the code the valid strobe's, as neither is measured.
 .model logic_core d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=100p
-.model logic_delay_clkc d_buffer rise_delay=4.4n fall_delay=4.4n $ 4.76 ns from clk falling
+.model logic_delay_enable d_buffer rise_delay=5.05n fall_delay=5.05n $ 5.34 ns in the flow at ss_n40C_1v28
 .model logic_delay_clr d_buffer rise_delay=6.3n fall_delay=6.3n $ 6.66 ns
 .model logic_delay_cal d_buffer rise_delay=5.7n fall_delay=5.7n $ 6.00 ns
 .model logic_delay_sample d_buffer rise_delay=5.75n fall_delay=5.75n $ 6.04 ns
@@ -113,13 +119,13 @@ ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VAL
 ALOGIC [D_TV5 D_TV4 D_TV3 D_TV2 D_TV1 D_TV0 D_LOAD D_TEST D_CMPP D_RST_N D_CLK]
 + [D_NB4 D_NB3 D_NB2 D_NB1 D_NB0 D_NA4 D_NA3 D_NA2 D_NA1 D_NA0
 +  D_PB4 D_PB3 D_PB2 D_PB1 D_PB0 D_PA4 D_PA3 D_PA2 D_PA1 D_PA0
-+  D_CLR D_CLKC D_CAL D_SAMPLE
++  D_CLR D_COMP_ENABLE D_CAL D_SAMPLE
 +  D_TW5 D_TW4 D_TW3 D_TW2 D_TW1 D_TW0 D_CAL_DONE D_VALID
 +  D_CODE5 D_CODE4 D_CODE3 D_CODE2 D_CODE1 D_CODE0
 +  D_TN4 D_TN3 D_TN2 D_TN1 D_TN0 D_TP4 D_TP3 D_TP2 D_TP1 D_TP0] logic_core
 
 * OUTPUT DELAYS
-ADELAY_CLKC D_CLKC O_CLKC logic_delay_clkc
+ADELAY_COMP_ENABLE D_COMP_ENABLE O_COMP_ENABLE logic_delay_enable
 ADELAY_CLR D_CLR O_CLR logic_delay_clr
 ADELAY_CAL D_CAL O_CAL logic_delay_cal
 ADELAY_SAMPLE D_SAMPLE O_SAMPLE logic_delay_sample
@@ -168,18 +174,17 @@ ADELAY_CODE2 D_CODE2 CODE2 logic_delay_result
 ADELAY_CODE1 D_CODE1 CODE1 logic_delay_result
 ADELAY_CODE0 D_CODE0 CODE0 logic_delay_result
 
-ABRIDGE_OUT [O_SAMPLE O_CAL O_CLKC O_CLR
+ABRIDGE_OUT [O_SAMPLE O_CAL O_COMP_ENABLE O_CLR
 + O_PA4 O_PA3 O_PA2 O_PA1 O_PA0 O_PB4 O_PB3 O_PB2 O_PB1 O_PB0
 + O_NA4 O_NA3 O_NA2 O_NA1 O_NA0 O_NB4 O_NB3 O_NB2 O_NB1 O_NB0
 + O_TP4 O_TP3 O_TP2 O_TP1 O_TP0 O_TN4 O_TN3 O_TN2 O_TN1 O_TN0 CAL_DONE]
-+ [L_SAMPLE L_CAL L_CLKC L_CLR
++ [L_SAMPLE L_CAL L_COMP_ENABLE L_CLR
 + L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0
 + L_NA4 L_NA3 L_NA2 L_NA1 L_NA0 L_NB4 L_NB3 L_NB2 L_NB1 L_NB0
 + L_TP4 L_TP3 L_TP2 L_TP1 L_TP0 L_TN4 L_TN3 L_TN2 L_TN1 L_TN0 L_CAL_DONE] logic_out
 
 * COMPARATOR DRIVERS
 XOUT_CAL L_CAL VSS VSS VDDD VDDD CAL sky130_fd_sc_hd__buf_2
-XOUT_CLKC L_CLKC VSS VSS VDDD VDDD CLKC sky130_fd_sc_hd__buf_2
 XOUT_CLR L_CLR VSS VSS VDDD VDDD CLR sky130_fd_sc_hd__buf_2
 XOUT_VCM_OFF L_CAL_DONE VSS VSS VDDD VDDD VCM_OFF sky130_fd_sc_hd__buf_2
 XOUT_TP4 L_TP4 VSS VSS VDDD VDDD TRIMP4 sky130_fd_sc_hd__buf_2

@@ -15,7 +15,8 @@ set_load 0.010 [all_outputs]
 
 # COMPARATOR DECISION
 # The comparator evaluates while clk is low, so cmp_p counts from the falling edge.
-set_input_delay -clock clk -clock_fall -max 25.0 [get_ports cmp_p]
+set decision_delay 25.0
+set_input_delay -clock clk -clock_fall -max $decision_delay [get_ports cmp_p]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp_p]
 
 # CONTROL INPUTS
@@ -42,10 +43,11 @@ set result_outputs [get_ports {code[*] valid cal_done trim_word[*]}]
 set_output_delay -clock clk -max [expr {0.2 * $period}] $result_outputs
 set_output_delay -clock clk -min 0.0 $result_outputs
 
-# COMPARATOR CLOCK
-# comp_clk is ~clk through the latch clock gate, and leaves as a forwarded clock. The gate's own
-# Liberty checks time comp_enable against the falling clk edge at its latch.
-create_generated_clock -name comp_clk -source [get_ports clk] -invert -combinational [get_ports comp_clk]
+# COMPARATOR ENABLE
+# The clock gate outside the block latches comp_enable while clk is high, so the enable must be
+# there before clk falls. The 2 ns covers the gate's setup, up to 1.23 ns in the slowest Liberty.
+set_output_delay -clock clk -clock_fall -max 2.0 [get_ports comp_enable]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports comp_enable]
 
 # DERATE
 set_timing_derate -early [expr {1.0 - $derate_percent / 100.0}]

@@ -78,15 +78,24 @@ module sar_adc_model (
     end
 
     // LOGIC
-    logic       sample, cal, comp_clk, comp_clr, cmp_p;
+    logic       sample, cal, comp_enable, comp_clr, cmp_p;
     logic [4:0] dac_pa, dac_pb, dac_na, dac_nb, trim_p, trim_n;
 
     sar_logic logic_core (
         .clk, .rst_n, .cmp_p, .test, .trim_load, .trim_value,
-        .sample, .cal, .comp_clk, .comp_clr,
+        .sample, .cal, .comp_enable, .comp_clr,
         .dac_pa, .dac_pb, .dac_na, .dac_nb, .trim_p, .trim_n,
         .code, .valid, .cal_done, .trim_word
     );
+
+    // COMPARATOR CLOCK GATE
+    logic enable_latched, comp_clk;
+
+    always_latch
+        if (clk)
+            enable_latched = comp_enable;
+
+    assign comp_clk = ~clk & enable_latched;
 
     // PLATE CAPACITANCE
     function automatic real plate_total(input real a [5], input real b [5], input real fixed);

@@ -9,7 +9,7 @@ module sar_logic (
     input  logic [5:0] trim_value,
     output logic       sample,
     output logic       cal,
-    output logic       comp_clk,
+    output logic       comp_enable,     // latched by the comparator's clock gate while clk is high
     output logic       comp_clr,
     output logic [4:0] dac_pa,
     output logic [4:0] dac_pb,
@@ -50,7 +50,6 @@ module sar_logic (
 
     mode_t      mode;
     logic [3:0] step;                   // cycle within calibration or frame
-    logic       comp_enable;
     logic       sign;
     logic [4:0] magnitude;
     logic [4:0] trial;                  // one-hot bit under test
@@ -210,27 +209,9 @@ module sar_logic (
         end
     end
 
-    // TRIM AND COMPARATOR CLOCK
+    // TRIM
     assign trim_p    = trim_side_p ? trim_magnitude : 5'd0;
     assign trim_n    = trim_side_p ? 5'd0 : trim_magnitude;
     assign trim_word = {trim_side_p, trim_magnitude};
-
-    // The gate's latch is open only while clk is high, so comp_clk cannot glitch whatever the skew
-    // between the enable flop and the gate. Synthesis takes the kit's latch clock gate.
-    logic clk_n;
-
-    assign clk_n = ~clk;
-
-`ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 comp_clk_gate (.CLK(clk_n), .GATE(comp_enable), .GCLK(comp_clk));
-`else
-    logic enable_latched;
-
-    always_latch
-        if (!clk_n)
-            enable_latched = comp_enable;
-
-    assign comp_clk = clk_n & enable_latched;
-`endif
 
 endmodule

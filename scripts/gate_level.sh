@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 work="build/gate_level"
 kit="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
-ports="clk rst_n cmp_p test trim_load trim_value sample cal comp_clk comp_clr dac_pa dac_pb dac_na dac_nb
+ports="clk rst_n cmp_p test trim_load trim_value sample cal comp_enable comp_clr dac_pa dac_pb dac_na dac_nb
        trim_p trim_n code valid cal_done trim_word"
 mkdir -p "$work"
 
@@ -29,7 +29,7 @@ awk '
         print "* LOGIC ON KIT CELLS"
         print "XLOGIC CLK_IN RST_N_IN CMPP_IN TEST_IN TRIM_LOAD_IN"
         print "+ TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN"
-        print "+ L_SAMPLE L_CAL L_CLKC L_CLR L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0"
+        print "+ L_SAMPLE L_CAL L_COMP_ENABLE L_CLR L_PA4 L_PA3 L_PA2 L_PA1 L_PA0 L_PB4 L_PB3 L_PB2 L_PB1 L_PB0"
         print "+ L_NA4 L_NA3 L_NA2 L_NA1 L_NA0 L_NB4 L_NB3 L_NB2 L_NB1 L_NB0"
         print "+ L_TP4 L_TP3 L_TP2 L_TP1 L_TP0 L_TN4 L_TN3 L_TN2 L_TN1 L_TN0"
         print "+ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID CAL_DONE"

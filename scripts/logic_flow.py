@@ -42,8 +42,8 @@ def drc_count(path):
         raise FlowError(f"cannot read {path}: {error}")
 
 
-TIMING = ("derate_percent", "setup_slack_ns", "hold_slack_ns", "comp_clk_delay_ns", "analog_output_delay_ns",
-          "clock_gate_setup_slack_ns", "clock_gate_hold_slack_ns", "electrical_violations")
+TIMING = ("derate_percent", "setup_slack_ns", "hold_slack_ns", "comp_enable_arrival_ns", "comp_enable_slack_ns",
+          "cmp_p_required_ns", "analog_output_delay_ns", "electrical_violations")
 LAYOUT = ("antenna_violations", "unrouted_nets")
 
 
@@ -62,10 +62,10 @@ def figures(timing_logs, layout_log, drc_report):
         "setup_slack_ns": min(corner["setup_slack_ns"] for corner in corners),
         "hold_slack_ns": min(corner["hold_slack_ns"] for corner in corners),
         "derate_percent": derates.pop(),
-        "comp_clk_delay_ns": max(corner["comp_clk_delay_ns"] for corner in corners),
+        "comp_enable_arrival_ns": max(corner["comp_enable_arrival_ns"] for corner in corners),
+        "comp_enable_slack_ns": min(corner["comp_enable_slack_ns"] for corner in corners),
+        "cmp_p_required_ns": min(corner["cmp_p_required_ns"] for corner in corners),
         "analog_output_delay_ns": max(corner["analog_output_delay_ns"] for corner in corners),
-        "clock_gate_setup_slack_ns": min(corner["clock_gate_setup_slack_ns"] for corner in corners),
-        "clock_gate_hold_slack_ns": min(corner["clock_gate_hold_slack_ns"] for corner in corners),
         "violations": violations,
     }
 

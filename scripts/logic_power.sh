@@ -8,7 +8,7 @@ work="${SIGNOFF_DIR:-$root/build/logic_power}"
 vdd="${SIGNOFF_VDD:-1.2}"
 kit="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
 results="$work/flow/results/sky130hd/sar_logic/base"
-ports="clk rst_n cmp_p test trim_load trim_value sample cal comp_clk comp_clr dac_pa dac_pb dac_na dac_nb
+ports="clk rst_n cmp_p test trim_load trim_value sample cal comp_enable comp_clr dac_pa dac_pb dac_na dac_nb
        trim_p trim_n code valid cal_done trim_word"
 mkdir -p "$work"
 
@@ -22,8 +22,9 @@ yosys -q -l "$work/yosys.log" -p "
     read_verilog $results/6_final.v
     hierarchy -top sar_logic
     write_json $work/sar_logic.json"
+extra="sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__clkinv_2 sky130_fd_sc_hd__dlclkp_4"
 python3 scripts/logic_netlist.py "$work/sar_logic.json" "$kit/spice/sky130_fd_sc_hd.spice" --top sar_logic \
-    --ports "$(echo $ports)" --extra sky130_fd_sc_hd__buf_2 --spef "$results/6_final.spef" \
+    --ports "$(echo $ports)" --extra "$extra" --spef "$results/6_final.spef" \
     > "$work/logic_power_cells.spice"
 
 # SIMULATION

@@ -4,12 +4,12 @@ import logic_flow
 from logic_flow import FlowError
 
 
-def timing_log(path, setup, hold, derate=5, delay=1.0, analog=10.0, gate_setup=25.0, gate_hold=30.0,
+def timing_log(path, setup, hold, derate=5, enable=5.0, enable_slack=24.0, required=20.0, analog=10.0,
                electrical=0):
     path.write_text(f"report lines\nderate_percent: {derate}\nsetup_slack_ns: {setup}\n"
-                    f"hold_slack_ns: {hold}\ncomp_clk_delay_ns: {delay}\n"
-                    f"analog_output_delay_ns: {analog}\nclock_gate_setup_slack_ns: {gate_setup}\n"
-                    f"clock_gate_hold_slack_ns: {gate_hold}\nelectrical_violations: {electrical}\n")
+                    f"hold_slack_ns: {hold}\ncomp_enable_arrival_ns: {enable}\n"
+                    f"comp_enable_slack_ns: {enable_slack}\ncmp_p_required_ns: {required}\n"
+                    f"analog_output_delay_ns: {analog}\nelectrical_violations: {electrical}\n")
     return str(path)
 
 
@@ -25,20 +25,20 @@ def drc_report(path, count):
 
 
 def test_worst_of_both_corners_in_either_order(tmp_path):
-    slow = timing_log(tmp_path / "slow.log", setup=0.4, hold=0.7, delay=3.6, analog=14.0, gate_setup=27.6,
-                      gate_hold=33.1)
-    fast = timing_log(tmp_path / "fast.log", setup=5.6, hold=0.1, delay=0.4, analog=3.2, gate_setup=29.9,
-                      gate_hold=31.5)
+    slow = timing_log(tmp_path / "slow.log", setup=0.4, hold=0.7, enable=5.9, enable_slack=23.1, required=25.5,
+                      analog=14.0)
+    fast = timing_log(tmp_path / "fast.log", setup=5.6, hold=0.1, enable=0.9, enable_slack=28.6, required=29.7,
+                      analog=3.2)
     layout = layout_log(tmp_path / "layout.log")
     drc = drc_report(tmp_path / "drc.rpt", 0)
     for order in ([slow, fast], [fast, slow]):
         found = logic_flow.figures(order, layout, drc)
         assert found["setup_slack_ns"] == pytest.approx(0.4)
         assert found["hold_slack_ns"] == pytest.approx(0.1)
-        assert found["comp_clk_delay_ns"] == pytest.approx(3.6)
+        assert found["comp_enable_arrival_ns"] == pytest.approx(5.9)
+        assert found["comp_enable_slack_ns"] == pytest.approx(23.1)
+        assert found["cmp_p_required_ns"] == pytest.approx(25.5)
         assert found["analog_output_delay_ns"] == pytest.approx(14.0)
-        assert found["clock_gate_setup_slack_ns"] == pytest.approx(27.6)
-        assert found["clock_gate_hold_slack_ns"] == pytest.approx(31.5)
         assert found["derate_percent"] == 5
         assert found["violations"] == 0
 
