@@ -14,7 +14,8 @@ from waveform import WaveformError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkinv_2",
+             "sky130_fd_sc_hd__dlclkp_4"]
 MODEL_SOURCES = ["model/model_tb.sv", "model/sar_adc_model.sv", "rtl/sar_logic.sv"]
 
 LSB_SHARE = 1 / 32
