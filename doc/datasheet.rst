@@ -344,10 +344,15 @@ Logic timing
 The logic is routed by the kit's stock OpenROAD flow with no violation and timed at
 the kit's slowest (ss_n40C_1v28) and fastest (ff_n40C_1v95) Liberty with a 5 % derate
 and the comparator's decision arriving 25 ns after the falling clock edge: setup slack
-0.395 ns, hold slack 0.108 ns. The kit has no Liberty at 1.1 V, so the routed netlist
-also runs on kit cells in the whole converter at ss_cold (doc/gate_level.rst), where
-comp_clk follows the falling clock edge by 4.8 ns and the other outputs follow the
-rising edge by 5.7 to 8.9 ns.
+0.287 ns, hold slack 0.108 ns. The latest decision the logic takes arrives 25.29 ns after
+the falling edge at ss_n40C_1v28. The kit has no Liberty at 1.1 V, so the routed netlist
+also runs on kit cells in the whole converter at ss_cold (doc/gate_level.rst), where its
+outputs follow the rising edge by 5.7 to 8.9 ns.
+
+The comparator clock is gated outside the routed block, on kit cells fed from the clock
+input buffer. The logic's comp_enable is latched while clk is high and arrives 5.34 ns after
+the rising edge at ss_n40C_1v28. At ss_cold CLKC rises 3.31 ns after the CLK pin falls and
+falls 3.12 ns after it rises (comp_clock).
 
 Plots
 -----
