@@ -100,16 +100,17 @@ XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 * routed logic's delay in the gate-level run at ss_cold, less the 0.3 ns or so that the bridges
 * and the clock edge add. No other corner has a measured figure (the kit's Liberty stops at 1.28 V),
 * so the ss_cold delays are used at every corner as the conservative case. The trim word takes
-* the trim outputs' delay and the code the valid strobe's, as neither is measured.
+* the trim outputs' delay and the code the valid strobe's, as neither is measured, and the
+* comparator enable takes its flop's delay from the flow's timing report.
 .model logic_core d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=100p
 .model logic_delay_enable d_buffer rise_delay=5.05n fall_delay=5.05n $ 5.34 ns in the flow at ss_n40C_1v28
-.model logic_delay_clr d_buffer rise_delay=6.3n fall_delay=6.3n $ 6.66 ns
-.model logic_delay_cal d_buffer rise_delay=5.7n fall_delay=5.7n $ 6.00 ns
-.model logic_delay_sample d_buffer rise_delay=5.75n fall_delay=5.75n $ 6.04 ns
-.model logic_delay_dac d_buffer rise_delay=8.6n fall_delay=8.6n $ 8.89 ns, first trial
-.model logic_delay_trim d_buffer rise_delay=7.45n fall_delay=7.45n $ 7.71 ns, first trim unit
-.model logic_delay_cal_done d_buffer rise_delay=5.4n fall_delay=5.4n $ 5.70 ns
-.model logic_delay_result d_buffer rise_delay=5.75n fall_delay=5.75n $ 6.03 ns, valid
+.model logic_delay_clr d_buffer rise_delay=5.55n fall_delay=5.55n $ 5.86 ns
+.model logic_delay_cal d_buffer rise_delay=5.05n fall_delay=5.05n $ 5.34 ns
+.model logic_delay_sample d_buffer rise_delay=5.1n fall_delay=5.1n $ 5.38 ns
+.model logic_delay_dac d_buffer rise_delay=9.05n fall_delay=9.05n $ 9.34 ns, first trial
+.model logic_delay_trim d_buffer rise_delay=7.75n fall_delay=7.75n $ 8.03 ns, first trim unit
+.model logic_delay_cal_done d_buffer rise_delay=4.75n fall_delay=4.75n $ 5.06 ns
+.model logic_delay_result d_buffer rise_delay=5.1n fall_delay=5.1n $ 5.38 ns, valid
 
 ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN
 + TRIM_LOAD_IN TEST_IN CMPP_IN RST_N_IN CLK_IN]
