@@ -347,7 +347,7 @@ and the comparator's decision arriving 25 ns after the falling clock edge: setup
 0.287 ns, hold slack 0.108 ns. The latest decision the logic takes arrives 25.29 ns after
 the falling edge at ss_n40C_1v28. The kit has no Liberty at 1.1 V, so the routed netlist
 also runs on kit cells in the whole converter at ss_cold (doc/gate_level.rst), where its
-outputs follow the rising edge by 5.7 to 8.9 ns.
+outputs follow the rising edge by 5.1 to 9.3 ns.
 
 The comparator clock is gated outside the routed block, on kit cells fed from the clock
 input buffer. The logic's comp_enable is latched while clk is high and arrives 5.34 ns after
