@@ -113,9 +113,11 @@ CTW0 TRIM_WORD0 0 10f
 * With reset released at 246 ns, frames start at 1030.5 ns and every microsecond after. Two are
 * averaged, because the routed cells and their wire loads cost about 2.5 minutes of CPU for every
 * 1 us simulated.
+* The step is held to 0.5 ns, because with steps of 1 ns a kit flop can follow its D input while
+* the clock is still high, and the step counter jumps.
 .save i(vlogic) i(vddd) v(valid) v(cal_done)
 .option klu
-.tran 1n 3.05u
+.tran 1n 3.05u 0 0.5n
 
 .control
 set num_threads=1
