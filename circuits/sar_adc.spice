@@ -114,7 +114,14 @@ XIN_CMPN CMPN VSS VSS VDDD VDDD CMPN_IN sky130_fd_sc_hd__buf_2
 
 ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VALUE1_IN TRIM_VALUE0_IN
 + TRIM_LOAD_IN TEST_IN CMPP_IN RST_N_IN CLK_IN]
-+ [D_TV5 D_TV4 D_TV3 D_TV2 D_TV1 D_TV0 D_LOAD D_TEST D_CMPP D_RST_N D_CLK] logic_in
++ [D_TV5 D_TV4 D_TV3 D_TV2 D_TV1 D_TV0 D_LOAD D_TEST D_CMPP_PORT D_RST_N D_CLK] logic_in
+
+* The core captures at the clock edge, but the routed logic needs cmp_p at its port 25.29 ns after
+* clk falls at ss_n40C_1v28 (logic_flow's cmp_p_required_ns), 5.96 ns before clk rises. The
+* decision is delayed by that much, so a later decision reaches the core after the edge and the
+* old one is taken, as in the routed logic.
+.model logic_delay_decision d_buffer rise_delay=5.96n fall_delay=5.96n
+ADELAY_DECISION D_CMPP_PORT D_CMPP logic_delay_decision
 
 * vectors are listed most significant bit first
 ALOGIC [D_TV5 D_TV4 D_TV3 D_TV2 D_TV1 D_TV0 D_LOAD D_TEST D_CMPP D_RST_N D_CLK]

@@ -13,6 +13,9 @@ CYCLE = 62.5e-9
 FRAME = 16 * CYCLE
 CONVERSIONS = 6
 
+# cmp_p must be settled this long before a capture edge, as the co-simulation's decision delay
+DECISION_SETUP = 5.96e-9
+
 # adc_bridge thresholds of the logic inputs, as a share of the supply
 LOGIC_LOW = 0.3
 LOGIC_HIGH = 0.7
@@ -64,7 +67,8 @@ def converter_captures(waveforms, start):
     edges = capture_edges(time, column(waveforms, "v(xadc.xcontrol.clk_in)"),
                           column(waveforms, "v(xadc.clkc)"), vdd, start)
     decisions = column(waveforms, "v(xadc.xcontrol.cmpp_in)")
-    return edges, sum(1 for edge in edges if decision_at(time, decisions, edge, vdd) is None)
+    return edges, sum(1 for edge in edges
+                      if decision_at(time, decisions, edge - DECISION_SETUP, vdd) is None)
 
 
 def calibration_time(time, reset, cal_done, vdd):

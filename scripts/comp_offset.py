@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adc_step import CYCLE, calibration_time, capture_edges, decision_at, word_at
+from adc_step import CYCLE, DECISION_SETUP, calibration_time, capture_edges, decision_at, word_at
 from waveform import WaveformError, column, crossings, first_after, report, value_at, window
 
 # Widest bracket of decided inputs that still counts as one flip point. The kick of each
@@ -37,7 +37,7 @@ def evaluations(waveforms, start, vdd):
         if edge is None or edge - instant > CYCLE:
             continue
         differential = value_at(time, top_positive, instant) - value_at(time, top_negative, instant)
-        found.append((instant, differential, decision_at(time, decisions, edge, vdd)))
+        found.append((instant, differential, decision_at(time, decisions, edge - DECISION_SETUP, vdd)))
     return found
 
 

@@ -78,6 +78,19 @@ def test_invalid_capture_withholds_the_figure():
     assert "between logic levels" in withheld
 
 
+@pytest.mark.parametrize("settles_before, invalid", [(5.0e-9, 0), (7.0e-9, 1)])
+def test_a_decision_must_settle_before_the_setup_time(settles_before, invalid):
+    frames = [(centre(code), code) for code in CENTRES]
+    waveforms = conversion_run(frames)
+    edge = adc_step.converter_captures(waveforms, 0.0)[0][20]
+    probe = waveforms["v(xadc.xcontrol.cmpp_in)"]
+    for index, instant in enumerate(waveforms["time"]):
+        if edge - settles_before <= instant < edge:
+            probe[index] = 0.6
+    result, _ = figures(waveforms)
+    assert result["invalid_captures"] == invalid
+
+
 def test_too_few_conversions_fail():
     with pytest.raises(WaveformError, match="sampling edges"):
         adc_step.measure(conversion_run([(centre(code), code) for code in CENTRES[:4]]))
