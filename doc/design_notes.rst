@@ -363,6 +363,38 @@ Co-simulation takes cmp_p late
    co-simulation therefore gives the comparator more time than the routed logic
    does, and this is listed.
 
+Comparator clock behind the block's clock tree
+   comp_clk came from a latch clock gate inside the routed block, after its clock
+   tree and a port buffer, and left 4.8 ns after clk fell at ss_cold. The logic now
+   brings out its registered enable, and a kit clkinv_2 and dlclkp_4 on the clock
+   input buffer form CLKC in the control view, 3.31 ns after the CLK pin falls at
+   ss_cold (comp_clock). A dlclkp_2 gave 3.97 ns and a clkbuf_4 input buffer 3.49 ns.
+
+Kit cells missing from the model's runs
+   model_agree stopped on an unknown clkinv_2, because the model's block runs copy
+   a fixed list of kit cells into their netlist. The clock gate's two cells are on
+   the list now.
+
+Routed delays moved with the route
+   Taking the clock gate out of the block changed the placement, and the gate-level
+   output delays moved by -0.8 to +0.45 ns. The co-simulation's groups carry the
+   new figures, and the converter benches were run again on them.
+
+Power bench step counter jumped
+   On the new route logic_power's step counter jumped from 6 to 15 at one edge, so
+   the second frame came 8 cycles late. With steps of up to 1 ns the top step flop
+   followed its D input while clk was still high, the artefact that the gate-level
+   deck avoids with its 0.25 ns ceiling. The bench now holds the step to 0.5 ns.
+
+Co-simulation took cmp_p at the clock edge
+   With the clock gate at the pin, every stepped conversion at 0.45 V and ss_cold
+   read right in the co-simulation, yet its slowest decisions settle 25.6 to
+   28.4 ns after clk falls, and the routed logic needs cmp_p by 25.29 ns
+   (logic_flow's cmp_p_required_ns at ss_n40C_1v28). The co-simulation now delays
+   cmp_p by 5.96 ns into the logic core, and the benches judge each capture 5.96 ns
+   before its edge. The 0.45 V row then misses again and is listed. Three attempts
+   to shorten the path from cmp_p in the routed logic gained nothing.
+
 Model
 -----
 
