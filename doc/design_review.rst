@@ -364,3 +364,63 @@ working by hand (cases C1 to C5).
        buffer, so comp_offset drives the switch as sar_adc does.
      - comp_offset (vcm_sag_mv), vcm_check.
 
+
+The third revision widened the comparator's pair and moved the comparator clock's gate
+out of the routed logic to the clock pin. It was reviewed by a reviewer who saw only the
+specification and the changed plan, working by hand (cases D1 to D5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - serious
+     - At a 0.45 V input common mode and ss_cold the slowest decisions settle
+       25.6 to 28.4 ns after clk falls, against the routed logic's 25.29 ns, so
+       the converter misses inside its stated input range.
+     - Not fixed. The suggested fix is a flop on cmp_p at the logic's port,
+       with the comparison with the sign and the next-state logic behind it,
+       which moves the deadline to about 30 ns and the DAC controls about
+       4.5 ns later, still settled before the comparator clock. The row stays
+       listed with its best figure.
+     - convert_low_common_mode (listed).
+   * - D2
+     - serious
+     - The benches count a capture as invalid only when cmp_p sits between logic
+       levels 5.96 ns before the edge. A late decision leaves the SR latch at the
+       previous level, so it shows only as a wrong code, and not at all when it
+       equals the previous decision. No row shows the comparator's timing margin.
+     - Not fixed yet. A per-decision settle time from the latch nodes, held to
+       a row at every corner and at 0.45 V, is listed.
+     - Listed in signoff/pending (decision_margin_row).
+   * - D3
+     - serious
+     - A model that decides on each rising edge of comp_enable would decide once
+       a frame instead of six times, since the enable stays high through the
+       decision cycles.
+     - None needed. The model forms the strobe as the kit gate does, with the
+       enable latched while clk is high and the decision on clk falling.
+     - logic_bench (460 checks, six decisions a frame and a calibration),
+       model_agree, sndr.
+   * - D4
+     - minor
+     - The plan's 20 ns decision budget at 1 mV now leaves no margin: CLKC rises
+       3.31 ns after clk falls, and the SR latch and the port buffer take 1.5 to
+       2.4 ns of the 21.98 ns left before 25.29 ns.
+     - The budget stays as the comparator's own row (decision_time, 12.65 ns at
+       ss_cold). The deadline at the logic's port is the one that binds, and
+       the listed margin row is to hold it.
+     - comp_drawn; listed with D2.
+   * - D5
+     - minor
+     - The first trim step scales about twice from ss_cold to ff_hot, so
+       1.58 mV at ss_cold may reach 3.16 mV at ff_hot and the residual could
+       exceed the 3 mV stretch goal there.
+     - None needed. comp_trim gives 2.14 mV at ff_hot, and the calibrated offset
+       over 20 samples at ff_hot stays within 3 mV (offset_calibrated_stretch).
+     - comp_trim at ff_hot; offset_calibrated_stretch.
