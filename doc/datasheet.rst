@@ -124,7 +124,7 @@ Operating conditions
      - 0.45 V
      - 0.5 V
      - 0.55 V
-     - one code off at 0.45 V and ss_cold, see below
+     - decisions late at 0.45 V and ss_cold, see below
    * - Source resistance per input
      -
      - 1 kOhm
@@ -187,10 +187,12 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-bd9ad15, unless the source says otherwise. "Transistors" means the schematic sampler,
-boost, DAC and VCM divider with the comparator's extracted layout, and "model" the
-real-number model with parameters from its own block runs at that corner. Offsets are
-over 20 fixed-seed mismatch samples at each corner.
+4177847, unless the source says otherwise. "Transistors" means the schematic sampler,
+boost, DAC and VCM divider with the comparator's extracted layout and the logic's RTL
+in the co-simulation, and "model" the real-number model with parameters from its own
+block runs at that corner. Offsets are over 20 fixed-seed mismatch samples at each
+corner. The trim step and range come from comp_trim runs made when the comparator was
+last resized, and the sampled sine distortion from the model bench of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -208,12 +210,24 @@ over 20 fixed-seed mismatch samples at each corner.
      - 0 LSB
      - 1 LSB
      - transistors, nominal and 3 samples
+   * - Code error at a 0.45 V input common mode
+     -
+     - 1 LSB, and a decision late in 2 of 3 samples
+     -
+     - 1 LSB
+     - transistors, 3 samples (missed)
    * - SNDR, 497 kHz sine at -0.18 dBFS
-     - 37.66 dB
-     - 37.22 dB
-     - 37.88 dB
+     - 37.83 dB
+     - 37.35 dB
+     - 38.02 dB
      - 33 dB
-     - model, 1,024 conversions
+     - model, 1,024 conversions, a fixed-seed mismatch draw
+   * - Sampled sine distortion, 500 kHz, peak
+     - 0.028 LSB
+     - 0.139 LSB
+     - 0.013 LSB
+     -
+     - model, 16 sampling phases
    * - Code difference, model against transistors
      - 0 LSB
      -
@@ -221,69 +235,69 @@ over 20 fixed-seed mismatch samples at each corner.
      - 1 LSB
      - 12 stepped conversions
    * - Offset after calibration
-     - -1.79 to +1.76 mV
-     - -2.88 to +1.39 mV
-     - -1.75 to +1.91 mV
+     - -1.63 to +1.15 mV
+     - -1.63 to +1.29 mV
+     - -2.06 to +2.15 mV
      - 6 mV
      - transistors
    * - Offset before trim, sigma
-     - 2.15 mV
-     - 1.89 mV
-     - 2.34 mV
+     - 2.09 mV
+     - 2.33 mV
+     - 2.18 mV
      -
      - transistors
    * - Calibration time from reset release
-     - 0.724 us
-     - 0.724 us
-     - 0.723 us
+     - 0.728 us
+     - 0.729 us
+     - 0.728 us
      - 1 us
      - transistors
    * - Least trim margin
-     - 30 codes
-     - 28 codes
-     - 30 codes
+     - 29 codes
+     - 29 codes
+     - 29 codes
      - 1 code
      - transistors
    * - First trim step
-     - 1.82 mV
-     - 1.44 mV
-     - 2.23 mV
+     - 1.73 mV
+     - 1.58 mV
+     - 2.14 mV
      -
-     - model bench's block runs
+     - comp_trim, extracted comparator alone
    * - Trim range to code 30
-     - 38.7 mV
-     - 29.0 mV
-     - 46.0 mV
+     - 36.1 mV
+     - 31.1 mV
+     - 44.4 mV
      -
-     - model bench's block runs
+     - comp_trim, extracted comparator alone
    * - Comparator noise, input-referred
-     - 0.22 mV
-     - 0.30 mV
-     - 0.25 mV
+     - 0.21 mV
+     - 0.32 mV
+     - 0.23 mV
      - 0.4 mV
      - estimate from .noise
    * - Comparator decision at 1 mV, trim at code 30
-     - 7.6 ns
-     - 19.8 ns
-     - 3.3 ns
+     - 5.6 ns
+     - 12.7 ns
+     - 2.6 ns
      - 20 ns
      - extracted comparator alone
    * - Sampling time constant, worst level, 1 kOhm source
      - 8.7 ns
-     - 17.9 ns
+     - 18.0 ns
      - 6.0 ns
      - 20 ns
      - transistors
    * - Full-scale DAC gain error
-     - +0.03 LSB
-     - +0.12 LSB
-     - -0.12 LSB
+     - +0.043 LSB
+     - +0.145 LSB
+     - -0.139 LSB
      - 0.15 LSB
      - transistors
    * - Droop over one conversion
      -
      -
-     - 0.0030 LSB (0.0043 at 1.1 V)
+     - 0.0045 LSB (0.0065 at 1.1 V)
      - 0.25 LSB
      - transistors
    * - VBOOST lift above VDD, loaded
@@ -298,13 +312,25 @@ over 20 fixed-seed mismatch samples at each corner.
      - 127 ns
      - 750 ns
      - transistors
+   * - Conversion after a sleep and a 1 us reset
+     -
+     - 0 LSB, trim word unchanged
+     -
+     - 1 LSB, 1 code
+     - wake_reset, transistors, 2 samples
 
-Over 200 fixed-seed samples at ss_cold every sample calibrates within 6 mV and 190
-within 3 mV, with at least 26 codes of trim margin (doc/yield.rst, commit d14c02b). At
-an input common mode of 0.45 V and ss_cold the stepped record reads five of six code
-centres one code off, because the comparator's slowest decisions reach the capture
-edge there (doc/crossings.rst). At 0.55 V, and at both levels at tt, it reads every
-code right.
+Over 200 fixed-seed samples at ss_cold every sample calibrates within 3 mV, with at
+least 25 codes of trim margin (doc/yield.rst). At an input common mode of 0.45 V and
+ss_cold the input pair runs in weak inversion, and the slowest decisions settle 25.6 to
+28.4 ns after the clock falls, past the 25.29 ns by which the routed logic needs them,
+so one sample reads a code off and two capture a decision between logic levels. At
+0.5 V every corner reads every code right. The crossings of the ranges are recorded in
+doc/crossings.rst.
+
+The model's sampled sine distortion follows the sampler's resistance and pedestal
+against level on the converter's own top-plate load. On sampler_hold's lighter load the
+model gives 0.096, 0.021 and 0.016 LSB at ss_cold, tt and ff_hot, against 0.098, 0.015
+and 0.016 LSB on transistors (model_hold_load and sampler_hold, schematic).
 
 Power
 -----
@@ -317,26 +343,26 @@ Power
      - Power
      - Source
    * - Analog supply and reference in all
-     - 6.08 uW
+     - 6.49 uW
      - adc_step, transistors, six frames
    * - of which the boosted rail, which feeds the sampler's gate drivers
      - 1.73 uW
      - boost_check, the rail's own VDD draw
    * - of which the rest (comparator, DAC switching, multiplexer, sampler and leakage)
-     - 4.35 uW
+     - 4.76 uW
      - the difference of the two above, not measured apart
    * - VCM divider, during calibration only
      - 4.2 uW
      - vcm_check; 0.017 nA once off
    * - Logic
-     - 6.48 uW
-     - logic_power, synthesised netlist on kit cells, no clock tree
+     - 17.56 uW
+     - logic_power, routed netlist with its clock tree and wire loads on kit cells
    * - Logic output drivers
-     - 1.67 uW
+     - 1.41 uW
      - logic_power
 
-The logic's figure leaves out the routed clock tree and port buffers, so the routed
-logic draws more.
+Most of the logic's power is its clock tree. The comparator clock's gate in the control
+view is not in the logic's figure.
 
 Logic timing
 ------------
@@ -381,7 +407,7 @@ Layout
 .. image:: sar_comp_layout.png
 
 The comparator with its calibration multiplexer and trim arrays is drawn by
-scripts/draw_sar_comp.py (137 devices, 1160 um2). Its input pair is common-centroid,
+scripts/draw_sar_comp.py (137 devices, 1484 um2). Its input pair is common-centroid,
 with the fingers of both sides interleaved in two rows and dummies at the row ends,
 and the trim arrays are mirrored about the latch's axis. It is DRC-clean in the kit's
 KLayout deck and in Magic, and matches its schematic in Magic and Netgen. The other
@@ -395,7 +421,10 @@ release the boosted rail's lift fires, 127 to 271 ns later, and the calibration
 runs. After a sleep with the supply up and CLK stopped, the rail has leaked back to
 VDD and VCM has drifted with its divider off, so RST_N must then be held low for at
 least 1 us before it is released. CLK must run from the release of RST_N until the
-converter sleeps again.
+converter sleeps again. wake_reset runs this case on the whole converter at ss_cold: a
+sleep in mid-conversion with VCM drained to 0 V and VBOOST back at VDD, a 1 us reset,
+calibration again in 0.754 us with the trim word found at power-up, and two conversions
+that read right.
 
 Test mode and trim load
 -----------------------
