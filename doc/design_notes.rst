@@ -345,8 +345,9 @@ Routed power bench timed out
 
 Logic power with the clock tree
    logic_power on the synthesised netlist read 6.48 uW at tt. The routed netlist
-   with its clock tree, port buffers and SPEF wire loads reads 16.97 uW, so most
-   of the logic's power is the tree.
+   with its clock tree, port buffers and SPEF wire loads reads 16.97 uW, and
+   17.56 uW once the comparator clock's gate left the block (CI run of 4177847),
+   so most of the logic's power is the tree.
 
 Measured delays in the co-simulation
    The co-simulation lumped 400 ps on every logic output. It now carries the
