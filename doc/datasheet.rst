@@ -33,6 +33,7 @@ Block diagram
                     |            | ARM, trim 2x5b |<-- TRIM[9:0], CLR
                     |            +-------+--------+       |
                     |               CMPP/CMPN  ^ CLKC     |
+                    |      CLKC from a kit clock gate on CLK and comp_enable
                   +-+-----------------------v--+----------+--+
     CLK, RST_N -->| sar_logic (SystemVerilog, sky130_fd_sc_hd) |--> CODE[5:0], VALID,
     TEST,         |                                            |    CAL_DONE,

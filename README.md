@@ -32,6 +32,7 @@ Supply is 1.1 to 1.3 V, temperature 0 to 70 C, the reference 1.0 V, so full scal
                   |       | ARM, trim 2x5b |<-- TRIM[9:0], CLR
                   |       +-------+--------+       |
                   |          CMPP/CMPN  ^ CLKC     |
+                  |    CLKC from a kit clock gate on CLK and comp_enable
                 +-+------------------v--+----------+--+
 CLK, RST_N ---->| sar_logic (SystemVerilog)             |--> CODE[5:0], VALID,
 TEST, TRIM_LOAD |                                       |    CAL_DONE, TRIM_WORD[5:0]
