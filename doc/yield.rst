@@ -1,7 +1,7 @@
 Calibration yield at ss_cold
 ============================
 
-Fixed-seed mismatch samples of the comp_offset bench, made outside CI at commit 6419d35
+Fixed-seed mismatch samples of the comp_offset bench, made outside CI at commit bc3c63a
 by this command:
 
 ::
@@ -20,7 +20,7 @@ Samples measured               200
 Samples failed                 0
 Calibrated within 6 mV         200
 Calibrated within 3 mV         200
-Worst calibrated offset (mV)   -2.208
+Worst calibrated offset (mV)   -2.376
 Least trim margin (codes)      25
-Longest calibration time (us)  0.7296
+Longest calibration time (us)  0.7291
 =============================  ======
