@@ -184,10 +184,13 @@ below are from the schematic unless the extracted comparator is named.
      - minor
      - The logic's outputs carry an assumed 400 ps in the co-simulation.
      - The co-simulation carries the routed logic's output delays from the
-       gate-level run at ss_cold, in groups matched within 0.05 ns (4.8 ns to
-       comp_clk after clk falls, 5.7 to 8.9 ns to the other outputs). The
-       same figures serve every corner as the slowest case, because the kit has
-       no Liberty at 1.2 or 1.3 V.
+       gate-level run at ss_cold in groups (5.1 to 9.3 ns from clk rising on the
+       current route, with the comparator clock gated at the clock pin), less
+       the 0.3 ns that the bridges add. The groups matched the gate-level run
+       within 0.05 ns on the earlier route and were not matched again on this
+       one. cmp_p is held to the routed logic's required arrival, 25.29 ns
+       after clk falls. The same figures serve every corner as the slowest
+       case, because the kit has no Liberty at 1.2 or 1.3 V.
      - make gate_level; every converter deck.
    * - F7
      - minor
