@@ -119,7 +119,8 @@ ABRIDGE_IN [TRIM_VALUE5_IN TRIM_VALUE4_IN TRIM_VALUE3_IN TRIM_VALUE2_IN TRIM_VAL
 * The core captures at the clock edge, but the routed logic needs cmp_p at its port 25.29 ns after
 * clk falls at ss_n40C_1v28 (logic_flow's cmp_p_required_ns), 5.96 ns before clk rises. The
 * decision is delayed by that much, so a later decision reaches the core after the edge and the
-* old one is taken, as in the routed logic.
+* old one is taken, as in the routed logic. At 1.1 V the routed logic is slower than at 1.28 V,
+* so this is the least that it needs at ss_cold.
 .model logic_delay_decision d_buffer rise_delay=5.96n fall_delay=5.96n
 ADELAY_DECISION D_CMPP_PORT D_CMPP logic_delay_decision
 

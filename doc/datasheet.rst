@@ -192,8 +192,10 @@ Every figure comes from the sign-off run of ``.ci/run`` on a clean clone of comm
 boost, DAC and VCM divider with the comparator's extracted layout and the logic's RTL
 in the co-simulation, and "model" the real-number model with parameters from its own
 block runs at that corner. Offsets are over 20 fixed-seed mismatch samples at each
-corner. The trim step and range come from comp_trim runs made when the comparator was
-last resized, and the sampled sine distortion from the model bench of the same CI run.
+corner. The trim step and range come from single comp_trim runs on the extracted
+comparator made while it was resized (not in CI), and the sampled sine distortion from
+the model bench of the same CI run. The comparison on sampler_hold's load below comes from
+single model_hold_load and sampler_hold runs made while the model was merged (not in CI).
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +215,7 @@ last resized, and the sampled sine distortion from the model bench of the same C
      - transistors, nominal and 3 samples
    * - Code error at a 0.45 V input common mode
      -
-     - 1 LSB, and a decision late in 2 of 3 samples
+     - 1 LSB in 1 sample, a capture between logic levels in 2
      -
      - 1 LSB
      - transistors, 3 samples (missed)
@@ -362,8 +364,8 @@ Power
      - 1.41 uW
      - logic_power
 
-Most of the logic's power is its clock tree. The comparator clock's gate in the control
-view is not in the logic's figure.
+Most of the logic's power is its clock tree. The comparator clock's gate sits in the
+control view on VDDD, and logic_power counts it with the output drivers.
 
 Logic timing
 ------------

@@ -408,8 +408,9 @@ specification and the changed plan, working by hand (cases D1 to D5).
        decision cycles.
      - None needed. The model forms the strobe as the kit gate does, with the
        enable latched while clk is high and the decision on clk falling.
-     - logic_bench (460 checks, six decisions a frame and a calibration),
-       model_agree, sndr.
+     - logic_bench (460 checks of codes over the whole range and of trim words,
+       which one decision a frame could not give), model_agree, sndr. No bench
+       counts the decisions of a frame directly.
    * - D4
      - minor
      - The plan's 20 ns decision budget at 1 mV now leaves no margin: CLKC rises
