@@ -8,8 +8,8 @@ Made outside CI at commit 8cc8563 by this command, from its values file:
    signoff run benches/crossings.toml
 
 Every run simulates the comparator's extracted layout with the other blocks from their
-schematics, although the sign-off command labels its rows as schematic. This page is
-written by scripts/records.py.
+schematics, although the sign-off command labels its rows as schematic. The table is
+written by scripts/records.py, and the note after it is not generated.
 
 ===================  ==================  ========  ====  =========
 Row                  Where               Value     Unit  Netlist
@@ -67,3 +67,9 @@ convert_common_mode  tt cm=0.55          0         LSB   schematic
 convert_common_mode  ss_cold cm=0.45     0         LSB   schematic
 convert_common_mode  ss_cold cm=0.55     0         LSB   schematic
 ===================  ==================  ========  ====  =========
+
+The convert_common_mode rows predate the comparator clock's move to the clock pin and the
+co-simulation's routed logic delays, and were not rerun. At ss_cold and 0.45 V the row no
+longer holds and is listed as missed (convert_low_common_mode). At ss_cold and 0.55 V a
+rerun at commit 47bec47 reads 0 LSB in the nominal run and in 12 fixed-seed samples (see
+the datasheet's electrical characteristics).

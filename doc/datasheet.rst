@@ -181,8 +181,9 @@ from the comparator's SR latch on the next rising edge.
 
 The code is offset binary: a positive sign with magnitude m gives 32 + m, a negative
 sign gives 31 - m, which is clamp(floor(vd / LSB) + 32, 0, 63) for a differential
-input vd. The residual offset after calibration stays on one side of zero, within
-one trim step.
+input vd. After calibration the offset is within the range given under Electrical
+characteristics (2.4 mV at most in the 200-sample yield record at ss_cold). A sample
+close to zero can end on either side of zero.
 
 Electrical characteristics
 --------------------------
@@ -212,7 +213,7 @@ single model_hold_load and sampler_hold runs made while the model was merged (no
      - 0 LSB
      - 0 LSB
      - 1 LSB
-     - transistors, nominal and 3 samples
+     - transistors, 0.5 V common mode, nominal and 3 samples
    * - Code error at a 0.45 V input common mode
      -
      - 1 LSB in 1 sample, a capture between logic levels in 2
@@ -327,7 +328,10 @@ least 25 codes of trim margin (doc/yield.rst). At an input common mode of 0.45 V
 ss_cold the input pair runs in weak inversion, and the slowest decisions settle 25.6 to
 28.4 ns after the clock falls, past the 25.29 ns by which the routed logic needs them,
 so one sample reads a code off and two capture a decision between logic levels. At
-0.5 V every corner reads every code right. The crossings of the ranges are recorded in
+0.5 V every corner reads every code right. At 0.55 V and ss_cold the nominal run and 12
+fixed-seed samples read every code right, with no capture between logic levels
+(``signoff sim signoff/sar.toml adc_step --corner ss_cold --at cm=0.55 --samples 12``
+at commit 47bec47, outside CI). The crossings of the ranges are recorded in
 doc/crossings.rst.
 
 The model's sampled sine distortion follows the sampler's resistance and pedestal
@@ -398,8 +402,8 @@ The model's spectrum at ss_cold, the corner with the lowest SNDR.
 .. image:: datasheet_offsets.png
 
 The comparator's offset with zero trim and after calibration for each fixed-seed
-sample at the three corners. Below one trim step no unit is added, so the residual
-equals the raw offset there.
+sample at the three corners. A unit can be added below one trim step, so the offset can
+end on the other side of zero.
 
 The plots are written by ``make plots`` (scripts/plot_datasheet.py) from the sign-off
 run named above.
