@@ -68,8 +68,9 @@ convert_common_mode  ss_cold cm=0.45     0         LSB   schematic
 convert_common_mode  ss_cold cm=0.55     0         LSB   schematic
 ===================  ==================  ========  ====  =========
 
-The convert_common_mode rows predate the comparator clock's move to the clock pin and the
-co-simulation's routed logic delays, and were not rerun. At ss_cold and 0.45 V the row no
-longer holds and is listed as missed (convert_low_common_mode). At ss_cold and 0.55 V a
-rerun at commit 47bec47 reads 0 LSB in the nominal run and in 12 fixed-seed samples (see
-the datasheet's electrical characteristics).
+The convert_common_mode rows predate the comparator clock's move to the clock pin, the
+new route's output delays and the co-simulation's hold of cmp_p to the routed logic's
+required arrival, and were not rerun. At ss_cold and 0.45 V the row no longer holds and
+is listed as missed (convert_low_common_mode). At ss_cold and 0.55 V a rerun at commit
+47bec47 reads 0 LSB in the nominal run and in 12 fixed-seed samples (see the datasheet's
+electrical characteristics).
